@@ -1,0 +1,36 @@
+tidbuf untrimmed input offset
+.param vref=0.25 cload=150p
+.include spice/tidbuf_core.spice
+.include spice/tidbuf.spice
+
+* supply and bench reference current
+vdd vdd 0 {vdd}
+iref 0 iref 5u
+riref 0 iref 100meg
+
+* tester on the inputs
+vsrc src 0 {vref}
+rtester src vref_in 1k
+ctester vref_in 0 2p
+vvtest vtest_src 0 0.35
+rvtest vtest_src vtest 1k
+cvtest vtest 0 2p
+vvth vth_src 0 {vref - 0.01}
+rvth vth_src vth 1k
+cvth vth 0 2p
+
+* screen idle
+vtest_drive test_src 0 0
+rtest test_src test 50
+vstrobe strobe_src 0 0
+rstrobe strobe_src strobe 50
+
+xdut vdd 0 iref vref_in vtest test vth vout strobe decision tidbuf
+cline vout 0 {cload}
+
+.control
+op
+let vos_mv = (v(vout) - v(src)) * 1000
+print vos_mv
+.endc
+.end
