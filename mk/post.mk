@@ -1,0 +1,8 @@
+# Measurement script tests
+
+.PHONY: test-post
+
+test: test-post
+
+test-post:
+	$(PYTHON) -m pytest -q tests/test_post.py
