@@ -84,5 +84,10 @@ let error_mv = 1000 * (vout_strobe - settled)
 let strobe_us = (strobe_first - 1u) * 1e6
 let ok = pass_below and (not pass_above) and done_both
 print settled pass_below pass_above done_both kick_mv error_mv strobe_us ok
+if ok
+  echo "screen: PASS latched 10 mV below the settled level, and not 10 mV above"
+else
+  echo "screen: FAIL"
+end
 .endc
 .end

@@ -1,0 +1,44 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was designed, with its cause
+and the fix that is now in the circuit, bench or script.
+
+Load-mirror pole near crossover
+   The first stage's PMOS load mirror (6 x 6 um each) put a pole near 4 MHz,
+   and the phase margin at tt with 150 pF was 52 deg. The mirror was cut to
+   8 x 2 um, which moves the pole near 30 MHz. Phase margin rose to 69 deg
+   and the noise from 11.4 to 12.8 uVrms.
+
+Fold node drift over temperature
+   vbnc came from a plain diode in strong inversion, while the fold cascodes
+   work near weak inversion. The fold nodes moved from 0.18 V at ss_cold to
+   0.40 V at ss_hot, where the input pair left saturation at a 0.15 V
+   reference (gain 84.7 dB, unity-gain frequency 1.32 MHz). vbnc now comes
+   from a replica of the cascodes stacked on a triode device, whose drop
+   tracks the sinks' saturation voltage. The fold nodes now sit at 0.15 to
+   0.27 V and the input pair stays saturated.
+
+Load-mirror headroom from a resistor
+   vbpc was 0.15 V of rhigh drop below vbp. At 125 C with bcs resistors the
+   drop fell to 0.09 V and the load mirror went into triode. vbpc now comes
+   from a replica of the load cascodes over a triode PMOS, like vbnc.
+
+Output device at the bottom of the range
+   At ss_hot with the output at 0.15 V, M3 (22 x 0.3 um) sat 22 mV below its
+   saturation voltage. It was widened to 44 x 0.25 um. It is still 7 mV short
+   at that corner, which costs gain only at 0.15 V, and every loop row
+   there is met.
+
+Co-simulation restarted by a second analysis
+   The screen deck first took the settled level from an .op and then ran
+   the transient after alterparam and reset. Icarus cannot restart a VVP
+   run, so the sequencer saw no ports in the transient and PASS stayed low.
+   The transient's own initial operating point, with TEST high, now gives
+   the settled level, and a tester sample-and-hold carries it to VTH.
+
+Threshold loaded the held level
+   The tester's held level fed the 42 pF on VTH through 1 kOhm, so the
+   second threshold moved by 0.5 mV instead of 20 mV and the screen passed
+   10 mV above the settled level. A unity buffer now drives the threshold
+   from the held node.
