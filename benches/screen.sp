@@ -69,7 +69,7 @@ meas tran done_below_v find v(done) at=5.8u
 meas tran pass_above_v find v(pass) at=12.8u
 meas tran done_above_v find v(done) at=12.8u
 let before = strobe_first - 2n
-let after = strobe_first + 100n
+let after = strobe_first + 200n
 meas tran vth_before find v(vth) at=$&before
 meas tran vth_low min v(vth) from=$&strobe_first to=$&after
 meas tran vth_high max v(vth) from=$&strobe_first to=$&after

@@ -42,3 +42,20 @@ Threshold loaded the held level
    second threshold moved by 0.5 mV instead of 20 mV and the screen passed
    10 mV above the settled level. A unity buffer now drives the threshold
    from the held node.
+
+Co-simulation hung on a missing sequencer build
+   ngspice waits for ever when the file named in d_cosim's sim_args does not
+   exist, because Icarus stops with "Unable to open input file". The test
+   target depends on the compiled sequencer and checks that it exists before
+   ngspice starts.
+
+Hidden co-simulation delay
+   d_cosim adds 1 ns to every output by default, on top of the bridges. The
+   decks now state delay=1n on the model line, so every delay between CLK and
+   the strobe is written down. The strobe reaches mid-supply 2.7 ns after the
+   CLK edge.
+
+Sequencer testbench missed a wrapping count
+   The first testbench did not catch a count that wraps and strobes again at
+   edge 104, nor an arm flag left set after a screen. The long-screen case
+   and the case of a clock that restarts after TEST rises were added.

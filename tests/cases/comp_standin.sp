@@ -1,0 +1,18 @@
+* Behavioural stand-ins for the offset search
+
+* strobe buffer without delay
+.subckt tidbuf_strobe VDD VSS IN OUT
+bout OUT VSS v=v(IN,VSS)
+.ends
+
+* sampling comparator with a set trip point
+* Mode 0 compares VIN - VTH with standin_offset, mode 1 holds DECISION high, mode 2 holds it at half
+* the supply. DECISION follows only while STROBE is high and holds afterwards, so a search that reads
+* it before the strobe sees the low state of the operating point.
+.subckt tidbuf_comp VDD VSS VIN VTH STROBE DECISION
+btarget TARGET VSS v={standin_mode} == 1 ? v(VDD,VSS) : ({standin_mode} == 2 ? 0.5 * v(VDD,VSS) : (v(VIN,VTH) > {standin_offset} ? v(VDD,VSS) : 0))
+bcharge VSS HOLD i=v(STROBE,VSS) > 0.5 * v(VDD,VSS) ? 1m * (v(TARGET,VSS) - v(HOLD,VSS)) : 0
+chold HOLD VSS 1p
+rhold HOLD VSS 1e12
+bout DECISION VSS v=v(HOLD,VSS)
+.ends
