@@ -59,3 +59,30 @@ Sequencer testbench missed a wrapping count
    The first testbench did not catch a count that wraps and strobes again at
    edge 104, nor an arm flag left set after a screen. The long-screen case
    and the case of a clock that restarts after TEST rises were added.
+
+Comparator kickback of 3.3 mV
+   With 40 pF on VTH the kick at ff_cold and a 0.15 V input was 3.3 mV
+   (2.0 mV at tt). The pair ends the strobe fully on and draws about 140 fC,
+   not the 25 to 50 fC that the plan assumed. A dummy PMOS pair (MD1, MD2)
+   with the gate area of the input pair and its source and drain on NEUT now
+   gives that charge back as the pair turns on. The kick is at most 0.68 mV
+   at every corner.
+
+Neutralization paced wrongly
+   A fast fall of NEUT turned the kick around to -1.5 mV. NEUT now falls
+   through a 0.3 x 8 um NMOS at the pace of the starved tail. A slow rise of
+   NEUT then left a -2.1 mV dip when the strobe fell at ff_cold, so the
+   pull-up PMOS was widened to 2 um (at most 0.4 mV).
+
+Comparator trip point followed the held decision
+   The NOR latch loaded OUTP and OUTN with a capacitance that depended on its
+   state, which moved the trip point by about 0.3 mV and made the offset
+   search depend on the integration method. Two-inverter buffers now sit
+   between the StrongARM outputs and the NOR latch.
+
+Comparator offset of 7.8 mV
+   The first cut, with a 2 x 0.5 um tail, had a 3-sigma offset of 7.8 mV,
+   mostly from the cross-coupled latch. Larger latch devices made the NMOS
+   share worse. A starved 0.5 x 2 um tail gives the pair more time to build
+   its signal before the latch fires, and the 3-sigma offset is now 3.5 mV.
+   The worst resolution time rose from 3.4 to 19.4 ns.
