@@ -15,6 +15,7 @@ all: netlists cosim
 # Run the screen and the step at tt
 screen: all
 	signoff sim signoff/tidbuf.toml screen --corner tt
+	grep '^screen:' build/signoff/tidbuf.sim.screen/spec/screen/tt/run.log
 	signoff sim signoff/tidbuf.toml settle --corner tt
 
 # Type out schematics from device lists

@@ -35,8 +35,8 @@ vclk_second clk_src clk_mid pulse(0 {vdd} 7.5u 1n 1n 49n 100n 55)
 rclk clk_src clk 50
 cclk clk 0 0.1p
 * TEST high for each screen, and high at the operating point that sets the threshold
-vtest_drive test_src 0 pwl(0 {vdd} 0.1u {vdd} 0.101u 0 1u 0 1.001u {vdd}
-+ 6u {vdd} 6.001u 0 8u 0 8.001u {vdd})
+vtest_drive test_src 0 pwl(0 {vdd} 0.1u {vdd} 0.101u 0 1.05u 0 1.051u {vdd}
++ 6.05u {vdd} 6.051u 0 8.05u 0 8.051u {vdd})
 rtest test_src test 50
 ctest test 0 0.1p
 vrst rst_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
@@ -75,13 +75,13 @@ meas tran vth_low min v(vth) from=$&strobe_first to=$&after
 meas tran vth_high max v(vth) from=$&strobe_first to=$&after
 meas tran vout_strobe find v(vout) at=$&strobe_first
 
-* Screens start at 1 us and 8 us, and PASS is read after each strobe has fallen.
+* Screens start at 1.05 and 8.05 us, and PASS is read after each strobe has fallen.
 let pass_below = pass_below_v gt half
 let pass_above = pass_above_v gt half
 let done_both = (done_below_v gt half) and (done_above_v gt half)
 let kick_mv = 1000 * max(abs(vth_low - vth_before), abs(vth_high - vth_before))
 let error_mv = 1000 * (vout_strobe - settled)
-let strobe_us = (strobe_first - 1u) * 1e6
+let strobe_us = (strobe_first - 1.0505u) * 1e6
 let ok = pass_below and (not pass_above) and done_both
 print settled pass_below pass_above done_both kick_mv error_mv strobe_us ok
 if ok

@@ -86,3 +86,10 @@ Comparator offset of 7.8 mV
    share worse. A starved 0.5 x 2 um tail gives the pair more time to build
    its signal before the latch fires, and the 3-sigma offset is now 3.5 mV.
    The worst resolution time rose from 3.4 to 19.4 ns.
+
+Screen TEST edge on a clock edge
+   The screen bench first raised TEST exactly on a CLK edge. At ff_cold the
+   bridges let that edge miss TEST, so the count started one cycle late and
+   the strobe came 4.103 us after TEST. A tester's TEST is not tied to CLK,
+   so the bench now raises TEST half a cycle from the clock edges, and the
+   project's row screen_strobe holds the strobe within 4.0 to 4.1 us.
