@@ -29,7 +29,44 @@ SystemVerilog sequencer latches the result.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic: the leaf cells as transistors and
+the kit's rhigh and cap_cmim, with junction areas and estimated wire loads.
+The amplifier core is not drawn yet, so no figure is extracted and the model
+does not exist yet. The run that made them is `signoff run
+signoff/tidbuf.toml` of 2026-12-24 on commit 12eb786, which ended SIGNOFF
+OPEN. "Worst" is over the four corners (tt, ss_hot, ss_cold, ff_cold), the
+reference levels 0.15, 0.25 and 0.35 V, and 150 and 50 pF where the row asks
+for them.
+
+| Figure | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| DC open-loop gain at 0.25 V | at least 85 dB (stretch 95 dB) | 108.9 dB | ss_hot | schematic |
+| Unity-gain frequency, 150 pF | at least 1.5 MHz | 2.11 MHz | ss_hot, 0.15 V | schematic |
+| Phase margin, 150 and 50 pF | at least 50 deg | 65.7 deg | ff_cold, 150 pF, 0.15 V | schematic |
+| Input-referred noise, 10 Hz to 100 kHz | at most 25 uVrms (stretch 15) | 17.2 uVrms | ss_hot | schematic |
+| 1% settling, rising 200 mV step | at most 4 us | 0.66 us | ss_hot | schematic |
+| 1% settling, falling 200 mV step | at most 4 us | 0.49 us | ss_hot | schematic |
+| 1% settling into 50 pF, either edge | at most 4 us | 0.49 us | ss_hot | schematic |
+| Start-up after the supply reaches 90% | at most 10 us | 1.31 us | ff_cold | schematic |
+| Buffer offset, 3 sigma of 30 samples | at most 6 mV | 1.37 mV | tt | schematic |
+| Comparator offset, 3 sigma of 30 samples | at most 6 mV | 3.53 mV | tt | schematic |
+| Supply current, IREF excluded | at most 240 uA | 131.8 uA | tt | schematic |
+| Screen, PASS 10 mV below and not 10 mV above | 1 | 1 | every corner | schematic, sequencer co-simulated |
+| Strobe after TEST rises | 4.0 to 4.1 us | 4.053 us | every corner | schematic, sequencer co-simulated |
+| Kick on VTH at the strobe | at most 1.5 mV | 0.67 mV | ff_cold | schematic |
+| Transmission-gate on-resistance at 0.35 V | at most 2 kOhm | 0.63 kOhm | ss_cold | schematic |
+| Comparator decision for 2 mV | at most 100 ns | 19.4 ns | ss_hot | schematic |
+| Sequencer testbench failures, unknown outputs after reset | 0 | 0 | Icarus | RTL |
+
+The stretch gain is met at every corner. The stretch noise of 15 uVrms is met
+at tt (12.8 uVrms) and the cold corners but missed at ss_hot, where the input
+pair and the load mirror's flicker noise dominate. A larger load mirror meets
+it but costs 5 to 9 deg of phase margin at ff_cold, so it was not taken.
+
+What is not built yet stands in signoff/pending, which CI prints: the
+real-number model and its agreement row, the sequencer's bench around the
+model and its OpenROAD flow, the drawn and extracted core, the planted
+faults, the crossing runs outside the corners, and the datasheet.
 
 ## Ports
 
@@ -103,3 +140,29 @@ runs `make test`.
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | the project's tests, with their inputs in tests/cases/ |
 | doc/ | the design review and the design failures |
+
+## CI time
+
+Measured on this 8-core machine on 2026-12-24. The whole of CI takes about
+3 minutes.
+
+| Step | Wall time |
+|---|---|
+| `make clean all` (netlists and the sequencer build) | 1 s |
+| `signoff run signoff/tidbuf.toml` | 2 min 30 s |
+| `make test` | 8 s |
+
+| Bench, one run at tt | Wall time |
+|---|---|
+| loop (.ac, one load and reference level) | 1.4 s |
+| noise (.noise) | 0.7 s |
+| offset (.op, one mismatch sample) | 0.8 s |
+| tgate_ron | 0.4 s |
+| iq (20 us transient) | 3.4 s |
+| startup (30 us transient) | 5.7 s |
+| settle (18 us transient) | 7.0 s |
+| strobe_edge | 10 s |
+| screen (13 us transient with d_cosim) | 22 s |
+| comp_offset (eleven strobes of a trip search, one sample) | 24 s |
+| comp_resolve (three strobes) | 27 s |
+| seq_reset (Icarus) | 0.1 s |
