@@ -12,18 +12,9 @@ riref 0 iref 100meg
 vsrc src 0 pwl(0 0.15 2u 0.15 2.01u 0.35 10u 0.35 10.01u 0.15)
 rtester src vref_in 1k
 ctester vref_in 0 2p
-vvtest vtest_src 0 0.35
-rvtest vtest_src vtest 1k
-cvtest vtest 0 2p
-vvth vth_src 0 0.34
-rvth vth_src vth 1k
-cvth vth 0 2p
 
-* screen idle, TEST and strobe low behind 50 Ohm
-vtest_drive test_src 0 0
-rtest test_src test 50
-vstrobe strobe_src 0 0
-rstrobe strobe_src strobe 50
+* tester levels and idle screen inputs
+.include benches/tester.inc
 
 xdut vdd 0 iref vref_in vtest test vth vout strobe decision tidbuf
 cline vout 0 {cload}
