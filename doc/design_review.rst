@@ -34,8 +34,8 @@ it now.
        strobe kicks VTH by 10 mV or more toward FAIL, the whole screen margin.
      - 40 pF of cap_cmim on VTH inside tidbuf_comp. Benches model the tester
        as 1 kOhm and 2 pF.
-     - screen prints kick_mv at every corner (0.22 to 0.41 mV, run of
-       2026-12-24).
+     - screen_kick and comp_kick at every corner (at most 0.68 mV in the
+       signoff run of 2026-12-24).
    * - R3
      - serious
      - rhigh spans 0.6 to 1.45 of typical Ra over its corners and

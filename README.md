@@ -98,8 +98,11 @@ cycles. It strobes the comparator once, 4.0 to 4.1 us after TEST rose, and
 stores the held decision in PASS at the next edge, where DONE is set. PASS
 and DONE stay valid while TEST is high. TEST low or RST_N low clears them at
 once. A screen that starts without the two armed cycles still strobes and sets
-DONE, but PASS stays low, so a late clock or a reset while TEST is high can
-never pass a slow part.
+DONE, but PASS stays low. A clock that starts only after TEST rises, or a
+reset released while TEST is high, therefore cannot pass a slow part. A clock
+that ran, stopped while TEST was low and restarted only after TEST rose
+cannot be seen by logic on that clock, so you must keep CLK running from two
+cycles before TEST rises until DONE.
 
 ## Using the project
 
