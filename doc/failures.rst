@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while the first cut was designed, with its cause
-and the fix that is now in the circuit, bench or script.
+and the fix that is now in the circuit, bench or script. Its figures come
+from single runs of the project's decks at the corner it names, made on
+2026-12-24 with `signoff sim` or with ngspice on copies of the decks.
 
 Load-mirror pole near crossover
    The first stage's PMOS load mirror (6 x 6 um each) put a pole near 4 MHz,
