@@ -50,7 +50,7 @@ C {lab_pin.sym} 80 310 0 1 {name=l20 lab=MIR}
 C {lab_pin.sym} 40 340 0 0 {name=l21 lab=VBNC}
 C {lab_pin.sym} 80 370 0 1 {name=l22 lab=FOLDB}
 C {lab_pin.sym} 80 340 0 1 {name=l23 lab=VSS}
-T {2 uA near weak inversion, fold pole near 60 MHz} 20 390 0 0 0.2 0.2 {}
+T {2 uA near weak inversion for a high fold pole} 20 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 340 0 0 {name=MN4 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 310 0 1 {name=l24 lab=V1}
 C {lab_pin.sym} 460 340 0 0 {name=l25 lab=VBNC}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 1760 370 0 1 {name=l36 lab=PSA}
 C {lab_pin.sym} 1720 340 0 0 {name=l37 lab=MIR}
 C {lab_pin.sym} 1760 310 0 1 {name=l38 lab=VDD}
 C {lab_pin.sym} 1760 340 0 1 {name=l39 lab=VDD}
-T {small gate, the mirror pole sits near 30 MHz} 1700 390 0 0 0.2 0.2 {}
+T {small gate keeps the mirror pole far above crossover} 1700 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 600 0 0 {name=MP4 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 630 0 1 {name=l40 lab=PSB}
 C {lab_pin.sym} 40 600 0 0 {name=l41 lab=MIR}

@@ -16,7 +16,7 @@ C {lab_pin.sym} 80 50 0 1 {name=l0 lab=VOUT}
 C {lab_pin.sym} 40 80 0 0 {name=l1 lab=V2}
 C {lab_pin.sym} 80 110 0 1 {name=l2 lab=VSS}
 C {lab_pin.sym} 80 80 0 1 {name=l3 lab=VSS}
-T {65 uA, gm3 near 1 mS, saturated at 0.15 V out, short L for a small Cp2} 20 130 0 0 0.2 0.2 {}
+T {65 uA, gm3 near 1 mS, wide for a low saturation voltage at 0.15 V out, short L for a small Cp2} 20 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 80 0 0 {name=MP30 l=0.5u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 110 0 1 {name=l4 lab=VOUT}
 C {lab_pin.sym} 460 80 0 0 {name=l5 lab=V1}
