@@ -34,6 +34,7 @@ vclk_first clk_mid 0 pulse(0 {vdd} 0.2u 1n 1n 49n 100n 60)
 vclk_second clk_src clk_mid pulse(0 {vdd} 7.5u 1n 1n 49n 100n 55)
 rclk clk_src clk 50
 cclk clk 0 0.1p
+
 * TEST high for each screen, and high at the operating point that sets the threshold
 vtest_drive test_src 0 pwl(0 {vdd} 0.1u {vdd} 0.101u 0 1.05u 0 1.051u {vdd}
 + 6.05u {vdd} 6.051u 0 8.05u 0 8.051u {vdd})
@@ -63,7 +64,6 @@ tran 1n 13u
 let half = v(vdd)[0] / 2
 let settled = v(held)[0]
 meas tran strobe_first when v(xdut.strobe_local)=$&half rise=1
-meas tran strobe_second when v(xdut.strobe_local)=$&half rise=2
 meas tran pass_below_v find v(pass) at=5.8u
 meas tran done_below_v find v(done) at=5.8u
 meas tran pass_above_v find v(pass) at=12.8u
