@@ -59,10 +59,11 @@ cpass pass 0 0.1p
 cdone done 0 0.1p
 
 .control
-save v(vout) v(vth) v(held) v(vdd) v(pass) v(done) v(xdut.strobe_local)
+save v(vout) v(vth) v(held) v(vdd) v(test) v(pass) v(done) v(xdut.strobe_local)
 tran 1n 13u
 let half = v(vdd)[0] / 2
 let settled = v(held)[0]
+meas tran test_first when v(test)=$&half rise=1
 meas tran strobe_first when v(xdut.strobe_local)=$&half rise=1
 meas tran pass_below_v find v(pass) at=5.8u
 meas tran done_below_v find v(done) at=5.8u
@@ -81,7 +82,7 @@ let pass_above = pass_above_v gt half
 let done_both = (done_below_v gt half) and (done_above_v gt half)
 let kick_mv = 1000 * max(abs(vth_low - vth_before), abs(vth_high - vth_before))
 let error_mv = 1000 * (vout_strobe - settled)
-let strobe_us = (strobe_first - 1.0505u) * 1e6
+let strobe_us = (strobe_first - test_first) * 1e6
 let ok = pass_below and (not pass_above) and done_both
 print settled pass_below pass_above done_both kick_mv error_mv strobe_us ok
 if ok

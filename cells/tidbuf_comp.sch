@@ -222,83 +222,55 @@ C {lab_pin.sym} 1720 1640 0 0 {name=l137 lab=QB}
 C {lab_pin.sym} 1760 1610 0 1 {name=l138 lab=VDD}
 C {lab_pin.sym} 1760 1640 0 1 {name=l139 lab=VDD}
 T {twice the NMOS} 1700 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 60 1900 0 0 {name=CTH1 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 60 1900 0 0 {name=CTH model=cap_cmim w=58u l=58u m=8 spiceprefix=X}
 C {lab_pin.sym} 60 1870 0 1 {name=l140 lab=VTH}
 C {lab_pin.sym} 60 1930 0 1 {name=l141 lab=VSS}
-T {5 pF, eight make 40 pF against the pair kickback} 20 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 1900 0 0 {name=CTH2 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-C {lab_pin.sym} 480 1870 0 1 {name=l142 lab=VTH}
+T {eight 5 pF units make 40 pF against the pair kickback} 20 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 480 1900 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 480 1870 0 1 {name=l142 lab=TAIL}
 C {lab_pin.sym} 480 1930 0 1 {name=l143 lab=VSS}
-T {5 pF} 440 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 1900 0 0 {name=CTH3 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-C {lab_pin.sym} 900 1870 0 1 {name=l144 lab=VTH}
+T {wire load} 440 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 1900 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 900 1870 0 1 {name=l144 lab=P1}
 C {lab_pin.sym} 900 1930 0 1 {name=l145 lab=VSS}
-T {5 pF} 860 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1320 1900 0 0 {name=CTH4 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-C {lab_pin.sym} 1320 1870 0 1 {name=l146 lab=VTH}
+T {wire load} 860 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1320 1900 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1320 1870 0 1 {name=l146 lab=P2}
 C {lab_pin.sym} 1320 1930 0 1 {name=l147 lab=VSS}
-T {5 pF} 1280 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1740 1900 0 0 {name=CTH5 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-C {lab_pin.sym} 1740 1870 0 1 {name=l148 lab=VTH}
+T {wire load} 1280 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1740 1900 0 0 {name=CW4 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 1740 1870 0 1 {name=l148 lab=OUTP}
 C {lab_pin.sym} 1740 1930 0 1 {name=l149 lab=VSS}
-T {5 pF} 1700 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 60 2160 0 0 {name=CTH6 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-C {lab_pin.sym} 60 2130 0 1 {name=l150 lab=VTH}
+T {wire load} 1700 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 60 2160 0 0 {name=CW5 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 60 2130 0 1 {name=l150 lab=OUTN}
 C {lab_pin.sym} 60 2190 0 1 {name=l151 lab=VSS}
-T {5 pF} 20 2210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 2160 0 0 {name=CTH7 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-C {lab_pin.sym} 480 2130 0 1 {name=l152 lab=VTH}
+T {wire load} 20 2210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 480 2160 0 0 {name=CW6 model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 480 2130 0 1 {name=l152 lab=CLKB}
 C {lab_pin.sym} 480 2190 0 1 {name=l153 lab=VSS}
-T {5 pF} 440 2210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 2160 0 0 {name=CTH8 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-C {lab_pin.sym} 900 2130 0 1 {name=l154 lab=VTH}
+T {wire load} 440 2210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 2160 0 0 {name=CW7 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 900 2130 0 1 {name=l154 lab=NEUT}
 C {lab_pin.sym} 900 2190 0 1 {name=l155 lab=VSS}
-T {5 pF} 860 2210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1320 2160 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1320 2130 0 1 {name=l156 lab=TAIL}
+T {wire load} 860 2210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1320 2160 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1320 2130 0 1 {name=l156 lab=Q}
 C {lab_pin.sym} 1320 2190 0 1 {name=l157 lab=VSS}
 T {wire load} 1280 2210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1740 2160 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1740 2130 0 1 {name=l158 lab=P1}
+C {sg13g2_pr/cap_cpara.sym} 1740 2160 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1740 2130 0 1 {name=l158 lab=QB}
 C {lab_pin.sym} 1740 2190 0 1 {name=l159 lab=VSS}
 T {wire load} 1700 2210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 60 2420 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 60 2390 0 1 {name=l160 lab=P2}
+C {sg13g2_pr/cap_cpara.sym} 60 2420 0 0 {name=CW10 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 60 2390 0 1 {name=l160 lab=DECISION}
 C {lab_pin.sym} 60 2450 0 1 {name=l161 lab=VSS}
 T {wire load} 20 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 480 2420 0 0 {name=CW4 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 480 2390 0 1 {name=l162 lab=OUTP}
+C {sg13g2_pr/cap_cpara.sym} 480 2420 0 0 {name=CW11 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 480 2390 0 1 {name=l162 lab=VIN}
 C {lab_pin.sym} 480 2450 0 1 {name=l163 lab=VSS}
 T {wire load} 440 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 2420 0 0 {name=CW5 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 900 2390 0 1 {name=l164 lab=OUTN}
+C {sg13g2_pr/cap_cpara.sym} 900 2420 0 0 {name=CW12 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 900 2390 0 1 {name=l164 lab=VTH}
 C {lab_pin.sym} 900 2450 0 1 {name=l165 lab=VSS}
 T {wire load} 860 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1320 2420 0 0 {name=CW6 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1320 2390 0 1 {name=l166 lab=CLKB}
-C {lab_pin.sym} 1320 2450 0 1 {name=l167 lab=VSS}
-T {wire load} 1280 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1740 2420 0 0 {name=CW7 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1740 2390 0 1 {name=l168 lab=NEUT}
-C {lab_pin.sym} 1740 2450 0 1 {name=l169 lab=VSS}
-T {wire load} 1700 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 60 2680 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 60 2650 0 1 {name=l170 lab=Q}
-C {lab_pin.sym} 60 2710 0 1 {name=l171 lab=VSS}
-T {wire load} 20 2730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 480 2680 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 480 2650 0 1 {name=l172 lab=QB}
-C {lab_pin.sym} 480 2710 0 1 {name=l173 lab=VSS}
-T {wire load} 440 2730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 2680 0 0 {name=CW10 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 900 2650 0 1 {name=l174 lab=DECISION}
-C {lab_pin.sym} 900 2710 0 1 {name=l175 lab=VSS}
-T {wire load} 860 2730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1320 2680 0 0 {name=CW11 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1320 2650 0 1 {name=l176 lab=VIN}
-C {lab_pin.sym} 1320 2710 0 1 {name=l177 lab=VSS}
-T {wire load} 1280 2730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1740 2680 0 0 {name=CW12 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1740 2650 0 1 {name=l178 lab=VTH}
-C {lab_pin.sym} 1740 2710 0 1 {name=l179 lab=VSS}
-T {wire load} 1700 2730 0 0 0.2 0.2 {}

@@ -88,12 +88,13 @@ def device(words, comment, number):
                 "body": nets[2], "params": params, "comment": comment}
     if kind == "C":
         if len(nets) == 3 and nets[2] == "cmim":
+            params.setdefault("m", "1")
             return {"name": label, "kind": "cmim", "nets": nets[:2],
                     "params": params, "comment": comment}
         if len(nets) == 4 and nets[2] == "cpara":
             return {"name": label, "kind": "cpara", "nets": nets[:2],
                     "params": {"C": nets[3]}, "comment": comment}
-        raise NetError(f"line {number}: C needs p m cmim w= l= or p m cpara VALUE")
+        raise NetError(f"line {number}: C needs p m cmim w= l= [m=] or p m cpara VALUE")
     raise NetError(f"line {number}: unknown device {label}")
 
 
@@ -108,7 +109,7 @@ def attributes(dev):
                 f"body={dev['body']} spiceprefix=X b={p['b']} m=1")
     if dev["kind"] == "cmim":
         return (f"name={dev['name']} model=cap_cmim w={p['w']} l={p['l']} "
-                f"m=1 spiceprefix=X")
+                f"m={p['m']} spiceprefix=X")
     return f"name={dev['name']} model=cparasitic C={p['C']} spiceprefix=X"
 
 
