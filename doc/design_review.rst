@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of tidbuf was read by reviewers who had no part in it and had only
-the requirements and the plan. They worked concrete cases through it by hand,
+The plan of tidbuf was read in three independent passes that had only the
+specification and the plan. They worked concrete cases through it by hand,
 and a small transfer-function script was used for one of them. No circuit
 simulation was part of the review. A second reading of the plan and the
 specification added cases S1 and S2. Each case below was then run on the
@@ -26,7 +26,7 @@ it now.
      - A NOR SR latch with idle-low inputs follows the StrongARM and holds
        the decision between strobes. The sequencer stores PASS at the edge
        after the strobe.
-     - screen (PASS is read 0.7 us after each strobe has fallen), and
+     - screen (PASS is read about 0.6 us after each strobe has fallen), and
        comp_offset.
    * - R2
      - serious
@@ -34,8 +34,8 @@ it now.
        strobe kicks VTH by 10 mV or more toward FAIL, the whole screen margin.
      - 40 pF of cap_cmim on VTH inside tidbuf_comp. Benches model the tester
        as 1 kOhm and 2 pF.
-     - screen_kick and comp_kick at every corner (at most 0.68 mV in the
-       signoff run of 2026-12-24).
+     - screen_kick and comp_kick at every corner (the worst is 0.68 mV in the
+       signoff run of 2026-12-24 on commit 2cd0e4f).
    * - R3
      - serious
      - rhigh spans 0.6 to 1.45 of typical Ra over its corners and
@@ -44,8 +44,7 @@ it now.
        band-limiting pole falls to 2.2 to 3 GBW and the Ra-Ca doublet to
        0.42 MHz.
      - ss_hot takes bcs resistors and ff_cold takes wcs resistors with bcs
-       capacitors. The sizes place the inner loop well above GBW at typical.
-       The loop bench also prints gain margin.
+       capacitors. The loop bench also prints gain margin.
      - loop rows ugf and pm at every corner, 150 and 50 pF, three reference
        levels.
    * - R4

@@ -67,8 +67,8 @@ Comparator kickback of 3.3 mV
    (2.0 mV at tt). The pair ends the strobe fully on and draws about 140 fC,
    not the 25 to 50 fC that the plan assumed. A dummy PMOS pair (MD1, MD2)
    with the gate area of the input pair and its source and drain on NEUT now
-   gives that charge back as the pair turns on. The kick is at most 0.68 mV
-   at every corner.
+   gives that charge back as the pair turns on. Over the four corners the
+   worst kick is 0.68 mV.
 
 Neutralization paced wrongly
    A fast fall of NEUT turned the kick around to -1.5 mV. NEUT now falls

@@ -33,7 +33,7 @@ Every figure below is from the schematic: the leaf cells as transistors and
 the kit's rhigh and cap_cmim, with junction areas and estimated wire loads.
 The amplifier core is not drawn yet, so no figure is extracted and the model
 does not exist yet. The run that made them is `signoff run
-signoff/tidbuf.toml` of 2026-12-24 on commit 12eb786, which ended SIGNOFF
+signoff/tidbuf.toml` of 2026-12-24 on commit 2cd0e4f, which ended SIGNOFF
 OPEN. "Worst" is over the four corners (tt, ss_hot, ss_cold, ff_cold), the
 reference levels 0.15, 0.25 and 0.35 V, and 150 and 50 pF where the row asks
 for them.
@@ -146,26 +146,28 @@ runs `make test`.
 
 ## CI time
 
-Measured on this 8-core machine on 2026-12-24. The whole of CI takes about
-3 minutes.
+Measured on this 8-core machine on 2026-12-24, on commit 2cd0e4f. The
+configuration's time is from its `signoff run` in the work tree, and each
+bench's from one `signoff sim -j 1 signoff/tidbuf.toml BENCH --corner tt`,
+which adds about 1 s of its own.
 
 | Step | Wall time |
 |---|---|
 | `make clean all` (netlists and the sequencer build) | 1 s |
-| `signoff run signoff/tidbuf.toml` | 2 min 30 s |
-| `make test` | 8 s |
+| `signoff run signoff/tidbuf.toml` | 3 min 44 s |
+| `make test` | 13 s |
 
-| Bench, one run at tt | Wall time |
-|---|---|
-| loop (.ac, one load and reference level) | 1.4 s |
-| noise (.noise) | 0.7 s |
-| offset (.op, one mismatch sample) | 0.8 s |
-| tgate_ron | 0.4 s |
-| iq (20 us transient) | 3.4 s |
-| startup (30 us transient) | 5.7 s |
-| settle (18 us transient) | 7.0 s |
-| strobe_edge | 10 s |
-| screen (13 us transient with d_cosim) | 22 s |
-| comp_offset (eleven strobes of a trip search, one sample) | 24 s |
-| comp_resolve (three strobes) | 27 s |
-| seq_reset (Icarus) | 0.1 s |
+| Bench, at tt | Runs | Wall time |
+|---|---|---|
+| loop (.ac) | one load and reference level | 2.7 s |
+| noise (.noise) | one | 1.6 s |
+| offset (.op) | two mismatch samples, the fewest that signoff takes | 3.3 s |
+| tgate_ron | one | 1.3 s |
+| iq (20 us transient) | one | 3.3 s |
+| startup (30 us transient) | one | 9.2 s |
+| settle (18 us transient) | one load | 16.8 s |
+| strobe_edge | one | 17.4 s |
+| screen (13 us transient with d_cosim) | one | 34.8 s |
+| comp_offset (eleven strobes of a trip search) | two mismatch samples | 70.1 s |
+| comp_resolve (three strobes) | one input level | 39.9 s |
+| seq_reset (Icarus) | one | 1.0 s |
