@@ -49,18 +49,18 @@ C {lab_pin.sym} 460 340 0 0 {name=l19 lab=VBN}
 C {lab_pin.sym} 500 370 0 1 {name=l20 lab=VSS}
 C {lab_pin.sym} 500 340 0 1 {name=l21 lab=VSS}
 T {5 uA copy of IREF} 440 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 340 0 0 {name=MPA l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 340 0 0 {name=MPA l=1u w=28u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 1 {name=l22 lab=VBPC}
 C {lab_pin.sym} 880 340 0 0 {name=l23 lab=VBPC}
 C {lab_pin.sym} 920 310 0 1 {name=l24 lab=XP}
 C {lab_pin.sym} 920 340 0 1 {name=l25 lab=VDD}
 T {replica of the load cascodes at their density} 860 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 340 0 0 {name=MPB l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 340 0 0 {name=MPB l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1340 370 0 1 {name=l26 lab=XP}
 C {lab_pin.sym} 1300 340 0 0 {name=l27 lab=VBPC}
 C {lab_pin.sym} 1340 310 0 1 {name=l28 lab=VDD}
 C {lab_pin.sym} 1340 340 0 1 {name=l29 lab=VDD}
-T {triode, its drop tracks the load mirror's saturation voltage} 1280 390 0 0 0.2 0.2 {}
+T {triode, gives the load mirror its saturation voltage and leaves the rest to MP5 and MP6} 1280 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1740 340 0 0 {name=C3 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1740 310 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} 1740 370 0 1 {name=l31 lab=VBPC}

@@ -25,14 +25,14 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 480 80 0 0 {name=MP1 l=2u w=100u ng=10 m=1 model=
 C {lab_pin.sym} 500 110 0 1 {name=l4 lab=FOLDA}
 C {lab_pin.sym} 460 80 0 0 {name=l5 lab=INP}
 C {lab_pin.sym} 500 50 0 1 {name=l6 lab=TAIL}
-C {lab_pin.sym} 500 80 0 1 {name=l7 lab=TAIL}
+C {lab_pin.sym} 500 80 0 1 {name=l7 lab=VDD}
 T {200 um2, weak inversion for gm/Id near 22 and low flicker} 440 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 80 0 0 {name=MP2 l=2u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 110 0 1 {name=l8 lab=FOLDB}
 C {lab_pin.sym} 880 80 0 0 {name=l9 lab=INM}
 C {lab_pin.sym} 920 50 0 1 {name=l10 lab=TAIL}
-C {lab_pin.sym} 920 80 0 1 {name=l11 lab=TAIL}
-T {matched to MP1, well on the tail to drop the body effect} 860 130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 80 0 1 {name=l11 lab=VDD}
+T {matched to MP1, well on VDD so the body effect lifts TAIL above the fold at 0.15 V in} 860 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 80 0 0 {name=MN5 l=8u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1340 50 0 1 {name=l12 lab=FOLDA}
 C {lab_pin.sym} 1300 80 0 0 {name=l13 lab=VBN}
@@ -57,13 +57,13 @@ C {lab_pin.sym} 460 340 0 0 {name=l25 lab=VBNC}
 C {lab_pin.sym} 500 370 0 1 {name=l26 lab=FOLDA}
 C {lab_pin.sym} 500 340 0 1 {name=l27 lab=VSS}
 T {matched to MN3} 440 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 340 0 0 {name=MP5 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 340 0 0 {name=MP5 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 1 {name=l28 lab=MIR}
 C {lab_pin.sym} 880 340 0 0 {name=l29 lab=VBPC}
 C {lab_pin.sym} 920 310 0 1 {name=l30 lab=PSA}
 C {lab_pin.sym} 920 340 0 1 {name=l31 lab=VDD}
-T {2 uA at the density of the vbpc replica} 860 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 340 0 0 {name=MP6 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {wide for a low saturation voltage under the small v1 headroom at ff, 125 C} 860 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 340 0 0 {name=MP6 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1340 370 0 1 {name=l32 lab=V1}
 C {lab_pin.sym} 1300 340 0 0 {name=l33 lab=VBPC}
 C {lab_pin.sym} 1340 310 0 1 {name=l34 lab=PSB}
