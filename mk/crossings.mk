@@ -1,0 +1,25 @@
+# Crossing runs outside CI
+
+CROSSINGS_CONFIG := signoff/crossings/crossings.toml
+CROSSINGS_CORNERS = $(shell sed -n 's/^name = "\([sf][sf]_[a-z]*_[0-9v]*_r[bw]c[bw]\)"$$/\1/p' $(CROSSINGS_CONFIG) | paste -sd,)
+CROSSINGS_JOBS ?= 6
+
+# The screen runs once, at the corner where the block benches came out worst
+CROSSINGS_SCREEN_CORNER ?= ff_hot_1v08_rbcb
+
+.PHONY: crossings test-crossings
+
+test: test-crossings
+
+# Run the shortest bench of each block at every crossing
+crossings: all
+	signoff sim -j $(CROSSINGS_JOBS) --out build/crossings/blocks $(CROSSINGS_CONFIG) \
+	  loop startup tgate_ron strobe_edge comp_resolve --corner $(CROSSINGS_CORNERS)
+	signoff sim -j 1 --out build/crossings/screen $(CROSSINGS_CONFIG) screen --corner $(CROSSINGS_SCREEN_CORNER)
+	$(PYTHON) tools/crossings_table.py build/crossings/blocks/spec/values.csv > build/crossings/blocks.rst
+	$(PYTHON) tools/crossings_table.py build/crossings/screen/spec/values.csv > build/crossings/screen.rst
+	@echo "crossings: tables in build/crossings/blocks.rst and build/crossings/screen.rst"
+
+# Check the table script
+test-crossings:
+	$(PYTHON) -m pytest -q tests/test_crossings_table.py
