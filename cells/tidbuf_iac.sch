@@ -22,7 +22,3 @@ C {sg13g2_pr/cap_cmim.sym} 900 80 0 0 {name=CM model=cap_cmim w=61u l=61u m=1 sp
 C {lab_pin.sym} 900 50 0 1 {name=l4 lab=V1}
 C {lab_pin.sym} 900 110 0 1 {name=l5 lab=VOUT}
 T {Cm 5.6 pF, bottom plate on the low-impedance output} 860 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1320 80 0 0 {name=CW0 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1320 50 0 1 {name=l6 lab=RAC}
-C {lab_pin.sym} 1320 110 0 1 {name=l7 lab=VSS}
-T {wire load} 1280 130 0 0 0.2 0.2 {}

@@ -81,23 +81,3 @@ C {lab_pin.sym} 40 600 0 0 {name=l41 lab=MIR}
 C {lab_pin.sym} 80 570 0 1 {name=l42 lab=VDD}
 C {lab_pin.sym} 80 600 0 1 {name=l43 lab=VDD}
 T {matched to MP3} 20 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 480 600 0 0 {name=CW0 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 480 570 0 1 {name=l44 lab=V1}
-C {lab_pin.sym} 480 630 0 1 {name=l45 lab=VSS}
-T {wire load} 440 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 600 0 0 {name=CW1 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 900 570 0 1 {name=l46 lab=FOLDA}
-C {lab_pin.sym} 900 630 0 1 {name=l47 lab=VSS}
-T {wire load} 860 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1320 600 0 0 {name=CW2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1320 570 0 1 {name=l48 lab=FOLDB}
-C {lab_pin.sym} 1320 630 0 1 {name=l49 lab=VSS}
-T {wire load} 1280 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1740 600 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1740 570 0 1 {name=l50 lab=MIR}
-C {lab_pin.sym} 1740 630 0 1 {name=l51 lab=VSS}
-T {wire load} 1700 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 60 860 0 0 {name=CW4 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 60 830 0 1 {name=l52 lab=TAIL}
-C {lab_pin.sym} 60 890 0 1 {name=l53 lab=VSS}
-T {wire load} 20 910 0 0 0.2 0.2 {}

@@ -35,11 +35,3 @@ C {lab_pin.sym} 1300 80 0 0 {name=l13 lab=VBP}
 C {lab_pin.sym} 1340 50 0 1 {name=l14 lab=VDD}
 C {lab_pin.sym} 1340 80 0 1 {name=l15 lab=VDD}
 T {13 uA load, 2.6 times the bias diode} 1280 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1740 80 0 0 {name=CW0 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1740 50 0 1 {name=l16 lab=V2}
-C {lab_pin.sym} 1740 110 0 1 {name=l17 lab=VSS}
-T {wire load} 1700 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 60 340 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 60 310 0 1 {name=l18 lab=N2}
-C {lab_pin.sym} 60 370 0 1 {name=l19 lab=VSS}
-T {wire load} 20 390 0 0 0.2 0.2 {}

@@ -23,7 +23,3 @@ C {lab_pin.sym} 460 80 0 0 {name=l5 lab=V1}
 C {lab_pin.sym} 500 50 0 1 {name=l6 lab=VDD}
 C {lab_pin.sym} 500 80 0 1 {name=l7 lab=VDD}
 T {five times MP21, sets the quiescent current by ratio} 440 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 80 0 0 {name=CW0 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 900 50 0 1 {name=l8 lab=VOUT}
-C {lab_pin.sym} 900 110 0 1 {name=l9 lab=VSS}
-T {wire load} 860 130 0 0 0.2 0.2 {}
