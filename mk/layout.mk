@@ -1,0 +1,22 @@
+# Drawn core
+
+KLAYOUT ?= klayout
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CORE_LEAVES := tidbuf_stage1 tidbuf_stage2 tidbuf_stage3 tidbuf_iac
+
+.PHONY: layout
+
+netlists: build/cells/tidbuf_core.spice
+
+# Draw the core and its picture, one KLayout run at a time
+layout: | build/gds
+	rm -f build/gds/tidbuf_core.gds
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/tidbuf_core.py
+	@test -s build/gds/tidbuf_core.gds || { echo "KLayout wrote no tidbuf_core.gds"; exit 1; }
+
+# Join the core and its leaves into the LVS schematic
+build/cells/tidbuf_core.spice: spice/tidbuf_core.spice $(CORE_LEAVES:%=build/cells/%.spice)
+	cat $^ > $@
+
+build/gds:
+	mkdir -p $@
