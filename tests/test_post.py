@@ -483,3 +483,49 @@ def test_damaged_startup_file_fails(tmp_path):
 
 def test_missing_startup_file_fails(tmp_path):
     startup_fails(tmp_path, "missing")
+
+
+# Netlist report
+
+RUN_DECK = "* run at tt\n.param vdd=1.2\n.include cells.spice\nxcore vdd 0 a b c d e f g tidbuf_core\n.end\n"
+
+
+def netlist_case(folder, case, change=lambda text: text):
+    (folder / "run.sp").write_text(RUN_DECK)
+    (folder / "cells.spice").write_text(change((CASES / case).read_text()))
+
+
+@pytest.mark.parametrize("case, expected, words", [
+    ("netlist_extracted.spice", 1, "extracted netlist, with 3 devices and 2 wiring capacitors"),
+    ("netlist_schematic.spice", 0, "schematic netlist, with subcells tidbuf_iac, tidbuf_stage1"),
+])
+def test_netlist_kind(tmp_path, case, expected, words):
+    netlist_case(tmp_path, case)
+    figures, messages = passing("netlist.py", ["tidbuf_core"], tmp_path)
+    assert figures == {"core_extracted": expected}
+    assert words in messages
+
+
+NETLIST_DAMAGE = {
+    "no_core": ("netlist_extracted.spice", lambda text: text.replace("tidbuf_core", "tidbuf_top"), "no subcircuit"),
+    "twice": ("netlist_schematic.spice", lambda text: text + text[text.index(".subckt tidbuf_core"):], "defined twice"),
+    "unclosed": ("netlist_extracted.spice", lambda text: text[:text.rindex(".ends")], "never closed"),
+    "no_capacitors": ("netlist_extracted.spice", lambda text: text.replace("Cw", "* Cw"), "neither"),
+    "mixed": ("netlist_schematic.spice", lambda text: text.replace("xiac", "Cw0 v1 VSS 1f\nxiac"), "neither"),
+}
+
+
+@pytest.mark.parametrize("damage", NETLIST_DAMAGE)
+def test_damaged_netlist_fails(tmp_path, damage):
+    case, change, words = NETLIST_DAMAGE[damage]
+    netlist_case(tmp_path, case, change)
+    failing("netlist.py", ["tidbuf_core"], tmp_path, words)
+
+
+def test_missing_include_fails(tmp_path):
+    (tmp_path / "run.sp").write_text(RUN_DECK)
+    failing("netlist.py", ["tidbuf_core"], tmp_path, "missing")
+
+
+def test_missing_run_deck_fails(tmp_path):
+    failing("netlist.py", ["tidbuf_core"], tmp_path, "missing")
