@@ -3,7 +3,7 @@
 # Rows, bottom to top (finger width x length, fingers including dummies)
 #   fold1-4   MN5/MN6 fold sinks      3 x 8     4 rows of 5, ABB BAA BAA ABB
 #   mirror    MN22/MN23 | MN3         8 x 2, 6  | 11 x 0.25, 4
-#   cascn     MN4 | MN3 | MN4         4 x 1, 2 + 2 + 2
+#   cascn     MN4 | MN3 | MN4         4 x 1, 6, ABBA
 #   output    MP21/MP30 | MP24        4 x 0.5, 26 (1:5 in pairs) | 6.5 x 2, 4
 #   pairb     MP1/MP2                 10 x 2, 12, BAABBAABBA
 #   paira     MP0 | MP1/MP2           4 x 2, 4 | 10 x 2, 12, ABBAABBAAB
@@ -63,7 +63,7 @@ def via_array(name, x, y, size, pitch, count=2):
 
 
 def stack(x, y, low, high):
-    # Square via stack from Metal<low> to Metal<high> (6 is TopMetal1)
+    # Stack vias from Metal<low> to Metal<high>, 6 being TopMetal1
     metals = ["", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
     for level in range(low, high + 1):
         half = 1.05 if level >= 5 and high == 6 else 0.45
@@ -75,7 +75,7 @@ def stack(x, y, low, high):
             via_array(["", "Via1", "Via2", "Via3", "Via4"][level], x, y, 0.19, 0.41)
 
 
-# Left channel (Metal1 verticals, left to right); VDD and VSS share a track
+# Left channel, VDD and VSS on one track
 LEFT = ["VDD", "INP", "INM", "VBP", "VBPC", "VBNC", "VBN", "MIR", "FOLDA", "FOLDB"]
 PORTS = ["INP", "INM", "VBP", "VBPC", "VBNC", "VBN", "VOUT"]
 X0, X1 = 15.0, 58.6
@@ -83,7 +83,7 @@ vertical = {"VDD": 1.0, "VSS": 1.0}
 for index, net in enumerate(LEFT[1:]):
     vertical[net] = 3.0 + 1.2 * index
 
-# Right channel: VOUT two tracks away from v1 and v2
+# Right channel, VOUT two tracks from v1 and v2
 for index, net in enumerate(["V1", "V2", "N2", "VOUT"]):
     vertical[net] = X1 + 2.0 + 1.5 * index
 vertical["TAIL"] = 56.9
@@ -92,7 +92,7 @@ reach = {}
 
 
 def connect(net, x, y):
-    # Extend a Metal2 line at y from x to the net's vertical and drop a via there
+    # Run a Metal2 line to the vertical
     if net not in vertical:
         return
     vx = vertical[net]
@@ -107,7 +107,7 @@ def connect(net, x, y):
 
 
 def interdigitate(fingers, drain, source, gate, first="drain"):
-    # Columns alternate drain and source; a drain column is shared by the same device only
+    # Alternate drain and source columns, each drain shared within one device
     columns = []
     for i in range(len(fingers) + 1):
         if (i % 2 == 0) == (first == "drain"):
@@ -125,9 +125,9 @@ def segment(l, w, columns, gates, dummy=False):
 
 
 def dummies(l, w, columns, gates, supply):
-    # Put a dummy at each end: in the row's diffusion where the end column is the supply,
-    # else on its own diffusion. Magic gives a shorted dummy's zero-length terminal the
-    # Metal1 area of its whole net, a false junction that must land on a supply.
+    # Tie each end dummy to the supply, sharing the row's diffusion only where the end
+    # column is the supply. Magic gives a shorted dummy's zero-length terminal the Metal1
+    # area of its whole net, a false junction of tens of um2 that is harmless only there.
     columns = columns.split() if isinstance(columns, str) else list(columns)
     gates = gates.split() if isinstance(gates, str) else list(gates)
     left = right = None
@@ -197,7 +197,7 @@ def row(device, x, y, segments, tracks, buses):
 
 
 def tap(device, net, x1, x2, y):
-    # A 1 um tie strip with a Metal2 strap to its supply
+    # Strap a 1 um tie strip to its supply
     place(device, {"w": f"{x2 - x1:g}u", "l": "1u"}, x1, y)
     rect("Metal2", x1 + 0.3, y + 0.3, x2 - 0.3, y + 0.7)
     x = x1 + 0.6
@@ -231,7 +231,8 @@ row("nmos", "right", 37.2,
 units = "BBBABBBBABBB"
 columns, gates = interdigitate("".join(u * 2 for u in units), {"A": "N2", "B": "VOUT"}, "VDD",
                                {"A": "V1", "B": "V1"}, first="source")
-row("pmos", "right", 46.8,
+OUTPUT_Y = 46.8
+row("pmos", "right", OUTPUT_Y,
     dummies(0.5, 4, columns, gates, "VDD") + [segment(2, 6.5, "VDD V2 VDD V2 VDD", "VBP VBP VBP VBP")],
     {"VDD": 0.6, "N2": 1.8, "VOUT": 3.0, "V2": 5.6}, {"V1": ("top", 0), "VBP": ("bottom", 0)})
 
@@ -241,7 +242,7 @@ inputs = {"A": "INP", "B": "INM"}
 pair_tracks = {"VDD": 0.8, "TAIL": 2.6, "FOLDA": 5.5, "FOLDB": 8.0}
 pair_buses = {"INP": ("top", 0), "INM": ("bottom", 0), "VBP": ("bottom", 1)}
 tail = segment(2, 4, "VDD TAIL VDD TAIL VDD", "VBP VBP VBP VBP")
-X_PAIR = X0 + 0.3 + 4 * 2.38 + 1.0
+X_PAIR = X0 + 0.3 + len(tail["gates"]) * 2.38 + 1.0
 columns, gates = interdigitate("BAABBAABBA", pair, "TAIL", inputs)
 row("pmos", X_PAIR, 54.6, dummies(2, 10, columns, gates, "VDD"), pair_tracks, pair_buses)
 columns, gates = interdigitate("ABBAABBAAB", pair, "TAIL", inputs)
@@ -249,7 +250,8 @@ row("pmos", "left", 69.0, [tail] + dummies(2, 10, columns, gates, "VDD"), pair_t
 
 # Load mirror between its cascodes
 columns, gates = interdigitate("AB", {"A": "PSA", "B": "PSB"}, "VDD", {"A": "MIR", "B": "MIR"})
-row("pmos", "right", 80.8,
+LOAD_Y = 80.8
+row("pmos", "right", LOAD_Y,
     dummies(1, 8, "MIR PSA", "VBPC", "VDD")[:-1] + dummies(2, 8, columns, gates, "VDD")
     + dummies(1, 8, "PSB V1", "VBPC", "VDD")[1:],
     {"VDD": 0.8, "MIR": 2.3, "PSA": 3.8, "PSB": 5.3, "V1": 6.8},
@@ -271,10 +273,10 @@ reach["VSS"].append(0.8)
 # Cm: bottom plate on VOUT, top plate on v1, beside the stage-one rows
 CX = 67.4
 place("cmim", {"w": "61u", "l": "61u"}, CX + 0.6, 44.2)
-v1_y = 80.8 + 6.8
+v1_y = LOAD_Y + 6.8
 stack(vertical["V1"], v1_y, 2, 6)
 rect("TopMetal1", vertical["V1"], v1_y - 1.05, CX + 2.0, v1_y + 1.05)
-vout_y = 46.8 + 3.0
+vout_y = OUTPUT_Y + 3.0
 stack(vertical["VOUT"], vout_y, 2, 5)
 rect("Metal5", vertical["VOUT"], vout_y - 0.45, CX + 1.0, vout_y + 0.45)
 

@@ -6,6 +6,7 @@ CORE_LEAVES := tidbuf_stage1 tidbuf_stage2 tidbuf_stage3 tidbuf_iac
 
 .PHONY: layout
 
+all: layout
 netlists: build/cells/tidbuf_core.spice
 
 # Draw the core and its picture, one KLayout run at a time
