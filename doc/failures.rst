@@ -1,10 +1,11 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was designed, with its cause
-and the fix that is now in the circuit, bench or script. Its figures come
-from single runs of the project's decks at the corner it names, made on
-2026-12-24 with `signoff sim` or with ngspice on copies of the decks.
+Each entry is a failure met while the circuit, its layout and its benches
+were designed, with its cause and the fix that is now in the circuit, layout,
+bench or script. Its figures come from single runs of the project's decks at
+the corner it names, made on 2026-12-24 with `signoff sim` or with ngspice on
+copies of the decks.
 
 Load-mirror pole near crossover
    The first stage's PMOS load mirror (6 x 6 um each) put a pole near 4 MHz,
@@ -95,3 +96,51 @@ Screen TEST edge on a clock edge
    the strobe came 4.103 us after TEST. A tester's TEST is not tied to CLK,
    so the bench now raises TEST half a cycle from the clock edges, and the
    project's row screen_strobe holds the strobe within 4.0 to 4.1 us.
+
+Input pair out of saturation at ff and 125 C
+   At ff, 125 C, 1.32 V, wcs resistors and bcs capacitors with a 0.15 V
+   reference, the pair's common source sat only 0.38 V up while the fold
+   nodes stayed at 0.32 V, so MP1 and MP2 had 68 mV of Vds against 147 mV of
+   Vdsat. The gain fell to 73.6 dB and the unity-gain frequency to 1.28 MHz.
+   The pair's NWell moved from TAIL to VDD. The body effect raises its
+   threshold by about 0.15 V, which lifts TAIL, and the pair now keeps 198 mV
+   there (gain 98.7 dB, 2.84 MHz). The tail still has 257 mV of Vsd at
+   ss_cold with 0.35 V in and 1.08 V.
+
+Load cascode out of saturation
+   MP6 gets only what the gate-source voltage of MP21 leaves after the load
+   mirror's drop. The vbpc replica gave the mirror 70 to 120 mV more than it
+   needed, so MP6 sat 15 mV below its saturation voltage at ss_hot and 106 mV
+   below at ff, 125 C. The triode device of the replica (MPB) was widened
+   from 2 to 6 um and the cascodes MP5 and MP6, with their replica MPA, went
+   to a lower-density 8 x 1 um. MP6 now has 80 mV to spare at ss_hot and is
+   16 mV short at ff, 125 C, where every loop row is met.
+
+Stage-two mirror in triode at ff and 125 C
+   With the pair mended, the crossing at ff, 125 C with bcs resistors and
+   capacitors still read 48.9 deg of phase margin. MN23 (4 x 2 um at 15 uA)
+   needed 280 mV of Vds while v2 sits at the gate voltage of M3, 0.20 V
+   there. In triode its low output resistance shunts Ra and cuts the
+   bandwidth of the Miller loop. MN22 and MN23 are now 16 x 2 um, and the
+   phase margin at that crossing is 56 deg on the schematic.
+
+Metal2 line ends at the supply tracks
+   The first drawn core had 13 M2.c1 errors, where Metal2 lines ended 0.2 um
+   past a 2 um supply track whose two vias sat 0.3 um off its centre. Lines
+   now run 0.55 um past the wide tracks.
+
+False junctions on the fold nodes
+   Magic gives the empty terminal of a shorted dummy the Metal1 area of its
+   whole net. Dummies that shared diffusion with FOLDA and FOLDB got junctions
+   of 52 and 49 um2, about 80 fF on each fold node in simulation, and LVS
+   still matched. A dummy now shares diffusion only where the row ends on a
+   supply column, and otherwise sits on its own diffusion tied to the supply.
+
+Implant notch beside a dummy
+   A PMOS and its own-diffusion dummy 0.4 um apart left a pSD gap that broke
+   pSD.b. The script fills the notch with pSD.
+
+Stale layout after a failed script
+   A layout script that stopped with an error left the previous GDS in
+   place, and signoff judged that one. `make layout` now deletes the GDS
+   first and fails when KLayout writes none.
