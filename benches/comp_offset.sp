@@ -5,6 +5,10 @@
 vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
 
+* TEST from the tester at 100 ns behind 50 Ohm, so the latch starts each trial at FAIL
+vtest_drive test_src 0 pwl(0 0 100n 0 101n {vdd})
+rtest test_src test 50
+
 * one strobe at 200 ns from a 10 MHz-class pulse behind 50 Ohm
 vstrobe strobe_src 0 pulse(0 {vdd} 200n 1n 1n 99n 1u)
 rstrobe strobe_src strobe_in 50
@@ -21,7 +25,7 @@ rvth vth_src vth 1k
 cvth vth 0 2p
 
 * device under test, loaded by the sequencer bridge
-xdut vddc 0 vin vth strobe decision tidbuf_comp
+xdut vddc 0 vin vth strobe test decision tidbuf_comp
 cdec decision 0 5f
 
 .control

@@ -19,7 +19,7 @@ vtest vtest 0 0.35
 xcore vdd 0 vinp vout vout vbn vbnc vbp vbpc tidbuf_core
 
 * loads on VOUT
-xcomp vdd 0 vout vth 0 decision tidbuf_comp
+xcomp vdd 0 vout vth 0 0 decision tidbuf_comp
 vth vth 0 {vref - 0.01}
 cline vout 0 {cload}
 

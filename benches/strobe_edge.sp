@@ -11,14 +11,16 @@ rstrobe strobe_src strobe_in 50
 * device under test, loaded by the comparator it drives
 xdut vdd 0 strobe_in strobe tidbuf_strobe
 
-* comparator inputs, VIN from a 1 kOhm driver on the reference line, VTH from the tester
+* comparator inputs, VIN from a 1 kOhm driver on the reference line, VTH and TEST from the tester
 vvin vin_src 0 {vin}
 rvin vin_src vin 1k
 cvin vin 0 150p
 vvth vth_src 0 {vin-10m}
 rvth vth_src vth 1k
 cvth vth 0 2p
-xcomp vdd 0 vin vth strobe decision tidbuf_comp
+vtest_drive test_src 0 pwl(0 0 50n 0 51n {vdd})
+rtest test_src test 50
+xcomp vdd 0 vin vth strobe test decision tidbuf_comp
 cdec decision 0 5f
 
 .control

@@ -11,7 +11,8 @@ C {iopin.sym} 120 -80 0 0 {name=p1 lab=VSS}
 C {iopin.sym} 240 -80 0 0 {name=p2 lab=VIN}
 C {iopin.sym} 360 -80 0 0 {name=p3 lab=VTH}
 C {iopin.sym} 480 -80 0 0 {name=p4 lab=STROBE}
-C {iopin.sym} 600 -80 0 0 {name=p5 lab=DECISION}
+C {iopin.sym} 600 -80 0 0 {name=p5 lab=TEST}
+C {iopin.sym} 720 -80 0 0 {name=p6 lab=DECISION}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 80 0 0 {name=MCN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 50 0 1 {name=l0 lab=CLKB}
 C {lab_pin.sym} 40 80 0 0 {name=l1 lab=STROBE}
@@ -162,115 +163,143 @@ C {lab_pin.sym} 1720 1120 0 0 {name=l97 lab=RESETB}
 C {lab_pin.sym} 1760 1090 0 1 {name=l98 lab=VDD}
 C {lab_pin.sym} 1760 1120 0 1 {name=l99 lab=VDD}
 T {matched to MSP2} 1700 1170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 1380 0 0 {name=MQN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 80 1350 0 1 {name=l100 lab=Q}
-C {lab_pin.sym} 40 1380 0 0 {name=l101 lab=RESET}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 1380 0 0 {name=MTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 1350 0 1 {name=l100 lab=TESTB}
+C {lab_pin.sym} 40 1380 0 0 {name=l101 lab=TEST}
 C {lab_pin.sym} 80 1410 0 1 {name=l102 lab=VSS}
 C {lab_pin.sym} 80 1380 0 1 {name=l103 lab=VSS}
-T {minimum NOR, holds only} 20 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1380 0 0 {name=MQN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 1350 0 1 {name=l104 lab=Q}
-C {lab_pin.sym} 460 1380 0 0 {name=l105 lab=QB}
-C {lab_pin.sym} 500 1410 0 1 {name=l106 lab=VSS}
-C {lab_pin.sym} 500 1380 0 1 {name=l107 lab=VSS}
-T {minimum NOR} 440 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1380 0 0 {name=MQP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 1410 0 1 {name=l108 lab=QX}
+T {light load on the TEST pin} 20 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1380 0 0 {name=MTP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 1410 0 1 {name=l104 lab=TESTB}
+C {lab_pin.sym} 460 1380 0 0 {name=l105 lab=TEST}
+C {lab_pin.sym} 500 1350 0 1 {name=l106 lab=VDD}
+C {lab_pin.sym} 500 1380 0 1 {name=l107 lab=VDD}
+T {twice the NMOS} 440 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1380 0 0 {name=MQN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1350 0 1 {name=l108 lab=Q}
 C {lab_pin.sym} 880 1380 0 0 {name=l109 lab=RESET}
-C {lab_pin.sym} 920 1350 0 1 {name=l110 lab=VDD}
-C {lab_pin.sym} 920 1380 0 1 {name=l111 lab=VDD}
-T {series pair, twice the single PMOS} 860 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 1380 0 0 {name=MQP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1340 1410 0 1 {name=l112 lab=Q}
+C {lab_pin.sym} 920 1410 0 1 {name=l110 lab=VSS}
+C {lab_pin.sym} 920 1380 0 1 {name=l111 lab=VSS}
+T {minimum NOR, holds only} 860 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 1380 0 0 {name=MQN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 1350 0 1 {name=l112 lab=Q}
 C {lab_pin.sym} 1300 1380 0 0 {name=l113 lab=QB}
-C {lab_pin.sym} 1340 1350 0 1 {name=l114 lab=QX}
-C {lab_pin.sym} 1340 1380 0 1 {name=l115 lab=VDD}
-T {series pair} 1280 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1740 1380 0 0 {name=MBN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1760 1350 0 1 {name=l116 lab=QB}
-C {lab_pin.sym} 1720 1380 0 0 {name=l117 lab=SET}
+C {lab_pin.sym} 1340 1410 0 1 {name=l114 lab=VSS}
+C {lab_pin.sym} 1340 1380 0 1 {name=l115 lab=VSS}
+T {minimum NOR} 1280 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1740 1380 0 0 {name=MQN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1760 1350 0 1 {name=l116 lab=Q}
+C {lab_pin.sym} 1720 1380 0 0 {name=l117 lab=TESTB}
 C {lab_pin.sym} 1760 1410 0 1 {name=l118 lab=VSS}
 C {lab_pin.sym} 1760 1380 0 1 {name=l119 lab=VSS}
-T {mirror of the Q side} 1700 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 1640 0 0 {name=MBN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 80 1610 0 1 {name=l120 lab=QB}
-C {lab_pin.sym} 40 1640 0 0 {name=l121 lab=Q}
-C {lab_pin.sym} 80 1670 0 1 {name=l122 lab=VSS}
-C {lab_pin.sym} 80 1640 0 1 {name=l123 lab=VSS}
-T {mirror of the Q side} 20 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 1640 0 0 {name=MBP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 1670 0 1 {name=l124 lab=QBX}
-C {lab_pin.sym} 460 1640 0 0 {name=l125 lab=SET}
-C {lab_pin.sym} 500 1610 0 1 {name=l126 lab=VDD}
+T {clears Q while TEST is low} 1700 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 1640 0 0 {name=MQP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 1670 0 1 {name=l120 lab=QY}
+C {lab_pin.sym} 40 1640 0 0 {name=l121 lab=TESTB}
+C {lab_pin.sym} 80 1610 0 1 {name=l122 lab=VDD}
+C {lab_pin.sym} 80 1640 0 1 {name=l123 lab=VDD}
+T {opens the pull-up while TEST is low} 20 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1640 0 0 {name=MQP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 1670 0 1 {name=l124 lab=QX}
+C {lab_pin.sym} 460 1640 0 0 {name=l125 lab=RESET}
+C {lab_pin.sym} 500 1610 0 1 {name=l126 lab=QY}
 C {lab_pin.sym} 500 1640 0 1 {name=l127 lab=VDD}
-T {SET at the same stack place as RESET} 440 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1640 0 0 {name=MBP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 1670 0 1 {name=l128 lab=QB}
-C {lab_pin.sym} 880 1640 0 0 {name=l129 lab=Q}
-C {lab_pin.sym} 920 1610 0 1 {name=l130 lab=QBX}
+T {series stack} 440 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1640 0 0 {name=MQP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1670 0 1 {name=l128 lab=Q}
+C {lab_pin.sym} 880 1640 0 0 {name=l129 lab=QB}
+C {lab_pin.sym} 920 1610 0 1 {name=l130 lab=QX}
 C {lab_pin.sym} 920 1640 0 1 {name=l131 lab=VDD}
-T {mirror of the Q side} 860 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 1640 0 0 {name=MON l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1340 1610 0 1 {name=l132 lab=DECISION}
-C {lab_pin.sym} 1300 1640 0 0 {name=l133 lab=QB}
+T {series stack} 860 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 1640 0 0 {name=MBN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 1610 0 1 {name=l132 lab=QB}
+C {lab_pin.sym} 1300 1640 0 0 {name=l133 lab=SET}
 C {lab_pin.sym} 1340 1670 0 1 {name=l134 lab=VSS}
 C {lab_pin.sym} 1340 1640 0 1 {name=l135 lab=VSS}
-T {drives the sequencer bridge and its wire} 1280 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1740 1640 0 0 {name=MOP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1760 1670 0 1 {name=l136 lab=DECISION}
-C {lab_pin.sym} 1720 1640 0 0 {name=l137 lab=QB}
-C {lab_pin.sym} 1760 1610 0 1 {name=l138 lab=VDD}
-C {lab_pin.sym} 1760 1640 0 1 {name=l139 lab=VDD}
-T {twice the NMOS} 1700 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 60 1900 0 0 {name=CTH model=cap_cmim w=58u l=58u m=8 spiceprefix=X}
-C {lab_pin.sym} 60 1870 0 1 {name=l140 lab=VTH}
-C {lab_pin.sym} 60 1930 0 1 {name=l141 lab=VSS}
-T {eight 5 pF units make 40 pF against the pair kickback} 20 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 480 1900 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 480 1870 0 1 {name=l142 lab=TAIL}
-C {lab_pin.sym} 480 1930 0 1 {name=l143 lab=VSS}
-T {wire load} 440 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 1900 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 900 1870 0 1 {name=l144 lab=P1}
-C {lab_pin.sym} 900 1930 0 1 {name=l145 lab=VSS}
-T {wire load} 860 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1320 1900 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1320 1870 0 1 {name=l146 lab=P2}
-C {lab_pin.sym} 1320 1930 0 1 {name=l147 lab=VSS}
-T {wire load} 1280 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1740 1900 0 0 {name=CW4 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1740 1870 0 1 {name=l148 lab=OUTP}
-C {lab_pin.sym} 1740 1930 0 1 {name=l149 lab=VSS}
-T {wire load} 1700 1950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 60 2160 0 0 {name=CW5 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 60 2130 0 1 {name=l150 lab=OUTN}
-C {lab_pin.sym} 60 2190 0 1 {name=l151 lab=VSS}
+T {mirror of the Q side} 1280 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1740 1640 0 0 {name=MBN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1760 1610 0 1 {name=l136 lab=QB}
+C {lab_pin.sym} 1720 1640 0 0 {name=l137 lab=Q}
+C {lab_pin.sym} 1760 1670 0 1 {name=l138 lab=VSS}
+C {lab_pin.sym} 1760 1640 0 1 {name=l139 lab=VSS}
+T {mirror of the Q side} 1700 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 1900 0 0 {name=MBP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 1930 0 1 {name=l140 lab=QBX}
+C {lab_pin.sym} 40 1900 0 0 {name=l141 lab=SET}
+C {lab_pin.sym} 80 1870 0 1 {name=l142 lab=VDD}
+C {lab_pin.sym} 80 1900 0 1 {name=l143 lab=VDD}
+T {SET at the same stack place as RESET} 20 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1900 0 0 {name=MBP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 1930 0 1 {name=l144 lab=QB}
+C {lab_pin.sym} 460 1900 0 0 {name=l145 lab=Q}
+C {lab_pin.sym} 500 1870 0 1 {name=l146 lab=QBX}
+C {lab_pin.sym} 500 1900 0 1 {name=l147 lab=VDD}
+T {mirror of the Q side} 440 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1900 0 0 {name=MON l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1870 0 1 {name=l148 lab=DECISION}
+C {lab_pin.sym} 880 1900 0 0 {name=l149 lab=QB}
+C {lab_pin.sym} 920 1930 0 1 {name=l150 lab=VSS}
+C {lab_pin.sym} 920 1900 0 1 {name=l151 lab=VSS}
+T {drives the sequencer bridge and its wire} 860 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 1900 0 0 {name=MOP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 1930 0 1 {name=l152 lab=DECISION}
+C {lab_pin.sym} 1300 1900 0 0 {name=l153 lab=QB}
+C {lab_pin.sym} 1340 1870 0 1 {name=l154 lab=VDD}
+C {lab_pin.sym} 1340 1900 0 1 {name=l155 lab=VDD}
+T {twice the NMOS} 1280 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1740 1900 0 0 {name=CTH model=cap_cmim w=58u l=58u m=8 spiceprefix=X}
+C {lab_pin.sym} 1740 1870 0 1 {name=l156 lab=VTH}
+C {lab_pin.sym} 1740 1930 0 1 {name=l157 lab=VSS}
+T {eight 5 pF units make 40 pF against the pair kickback} 1700 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 60 2160 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 60 2130 0 1 {name=l158 lab=TAIL}
+C {lab_pin.sym} 60 2190 0 1 {name=l159 lab=VSS}
 T {wire load} 20 2210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 480 2160 0 0 {name=CW6 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 480 2130 0 1 {name=l152 lab=CLKB}
-C {lab_pin.sym} 480 2190 0 1 {name=l153 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 480 2160 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 480 2130 0 1 {name=l160 lab=P1}
+C {lab_pin.sym} 480 2190 0 1 {name=l161 lab=VSS}
 T {wire load} 440 2210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 2160 0 0 {name=CW7 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 900 2130 0 1 {name=l154 lab=NEUT}
-C {lab_pin.sym} 900 2190 0 1 {name=l155 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 900 2160 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 900 2130 0 1 {name=l162 lab=P2}
+C {lab_pin.sym} 900 2190 0 1 {name=l163 lab=VSS}
 T {wire load} 860 2210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1320 2160 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1320 2130 0 1 {name=l156 lab=Q}
-C {lab_pin.sym} 1320 2190 0 1 {name=l157 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1320 2160 0 0 {name=CW4 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 1320 2130 0 1 {name=l164 lab=OUTP}
+C {lab_pin.sym} 1320 2190 0 1 {name=l165 lab=VSS}
 T {wire load} 1280 2210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1740 2160 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1740 2130 0 1 {name=l158 lab=QB}
-C {lab_pin.sym} 1740 2190 0 1 {name=l159 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1740 2160 0 0 {name=CW5 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 1740 2130 0 1 {name=l166 lab=OUTN}
+C {lab_pin.sym} 1740 2190 0 1 {name=l167 lab=VSS}
 T {wire load} 1700 2210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 60 2420 0 0 {name=CW10 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 60 2390 0 1 {name=l160 lab=DECISION}
-C {lab_pin.sym} 60 2450 0 1 {name=l161 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 60 2420 0 0 {name=CW6 model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 60 2390 0 1 {name=l168 lab=CLKB}
+C {lab_pin.sym} 60 2450 0 1 {name=l169 lab=VSS}
 T {wire load} 20 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 480 2420 0 0 {name=CW11 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 480 2390 0 1 {name=l162 lab=VIN}
-C {lab_pin.sym} 480 2450 0 1 {name=l163 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 480 2420 0 0 {name=CW7 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 480 2390 0 1 {name=l170 lab=NEUT}
+C {lab_pin.sym} 480 2450 0 1 {name=l171 lab=VSS}
 T {wire load} 440 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 2420 0 0 {name=CW12 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 900 2390 0 1 {name=l164 lab=VTH}
-C {lab_pin.sym} 900 2450 0 1 {name=l165 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 900 2420 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 900 2390 0 1 {name=l172 lab=Q}
+C {lab_pin.sym} 900 2450 0 1 {name=l173 lab=VSS}
 T {wire load} 860 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1320 2420 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1320 2390 0 1 {name=l174 lab=QB}
+C {lab_pin.sym} 1320 2450 0 1 {name=l175 lab=VSS}
+T {wire load} 1280 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1740 2420 0 0 {name=CW10 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1740 2390 0 1 {name=l176 lab=DECISION}
+C {lab_pin.sym} 1740 2450 0 1 {name=l177 lab=VSS}
+T {wire load} 1700 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 60 2680 0 0 {name=CW11 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 60 2650 0 1 {name=l178 lab=VIN}
+C {lab_pin.sym} 60 2710 0 1 {name=l179 lab=VSS}
+T {wire load} 20 2730 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 480 2680 0 0 {name=CW12 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 480 2650 0 1 {name=l180 lab=VTH}
+C {lab_pin.sym} 480 2710 0 1 {name=l181 lab=VSS}
+T {wire load} 440 2730 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 2680 0 0 {name=CW13 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 900 2650 0 1 {name=l182 lab=TESTB}
+C {lab_pin.sym} 900 2710 0 1 {name=l183 lab=VSS}
+T {wire load} 860 2730 0 0 0.2 0.2 {}

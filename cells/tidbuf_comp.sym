@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 120 {}
+B 4 -80 -20 80 140 {}
 T {@symname} -70 -40 0 0 0.3 0.3 {}
 T {@name} -70 -60 0 0 0.2 0.2 {}
 L 7 -100 0 -80 0 {}
@@ -26,5 +26,8 @@ L 7 -100 80 -80 80 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=STROBE dir=inout}
 T {STROBE} -75 74 0 0 0.15 0.15 {}
 L 7 -100 100 -80 100 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=DECISION dir=inout}
-T {DECISION} -75 94 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=TEST dir=inout}
+T {TEST} -75 94 0 0 0.15 0.15 {}
+L 7 -100 120 -80 120 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=DECISION dir=inout}
+T {DECISION} -75 114 0 0 0.15 0.15 {}

@@ -11,5 +11,5 @@ xcore VDD VSS vinp VOUT VOUT vbn vbnc vbp vbpc tidbuf_core
 
 * settling screen comparator
 xstrobe VDD VSS STROBE strobe_local tidbuf_strobe
-xcomp VDD VSS VOUT VTH strobe_local DECISION tidbuf_comp
+xcomp VDD VSS VOUT VTH strobe_local TEST DECISION tidbuf_comp
 .ends

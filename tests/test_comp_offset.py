@@ -81,6 +81,18 @@ def expect_error(name, words, **kwargs):
     return False
 
 
+def bench_with_test_low(folder):
+    """Return a copy of the bench whose TEST source stays low."""
+    lines = BENCH.read_text().splitlines()
+    found = [i for i, line in enumerate(lines) if line.startswith("vtest_drive ")]
+    if len(found) != 1:
+        raise SearchError(f"expected one vtest_drive line in {BENCH}, found {len(found)}")
+    lines[found[0]] = "vtest_drive test_src 0 0"
+    path = Path(folder) / "test_low.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def expect_parse_error(name, log):
     try:
         found = parse(log)
@@ -92,25 +104,31 @@ def expect_parse_error(name, log):
 
 
 def main():
-    results = [
-        # known trip points of either sign, one near the bracket
-        expect_value("positive offset", 3.7),
-        expect_value("negative offset", -2.3),
-        expect_value("offset near the upper bound", 17.9),
+    print("running the offset search on behavioural stand-ins")
+    with tempfile.TemporaryDirectory() as folder:
+        results = [
+            # known trip points of either sign, one near the bracket
+            expect_value("positive offset", 3.7),
+            expect_value("negative offset", -2.3),
+            expect_value("offset near the upper bound", 17.9),
 
-        # trip points and outputs that the search cannot bracket
-        expect_error("offset above the bracket", "upper bound", offset_mv=25),
-        expect_error("offset below the bracket", "lower bound", offset_mv=-25),
-        expect_error("output stuck high", "lower bound", offset_mv=0, mode=1),
-        expect_error("output at half supply", "sits at", offset_mv=0, mode=2),
+            # trip points and outputs that the search cannot bracket
+            expect_error("offset above the bracket", "upper bound", offset_mv=25),
+            expect_error("offset below the bracket", "lower bound", offset_mv=-25),
+            expect_error("output stuck high", "lower bound", offset_mv=0, mode=1),
+            expect_error("output stuck low", "upper bound", offset_mv=0, mode=3),
+            expect_error("output at half supply", "sits at", offset_mv=0, mode=2),
 
-        # missing or garbled inputs
-        expect_error("missing bench", "No such file", offset_mv=0, bench=ROOT / "benches" / "missing.sp"),
-        expect_error("bench without a search", "not a deck", offset_mv=0, bench=STANDIN),
-        expect_parse_error("garbled figure", "vos_mv = 1.2.3\n"),
-        expect_parse_error("no figure", "trial 0: VIN - VTH -20 mV, DECISION low\n"),
-        expect_parse_error("two figures", "vos_mv = 1.0\nvos_mv = 2.0\n"),
-    ]
+            # a comparator held at FAIL because the search leaves TEST low
+            expect_error("TEST left low", "upper bound", offset_mv=0, bench=bench_with_test_low(folder)),
+
+            # missing or garbled inputs
+            expect_error("missing bench", "No such file", offset_mv=0, bench=ROOT / "benches" / "missing.sp"),
+            expect_error("bench without a search", "not a deck", offset_mv=0, bench=STANDIN),
+            expect_parse_error("garbled figure", "vos_mv = 1.2.3\n"),
+            expect_parse_error("no figure", "trial 0: VIN - VTH -20 mV, DECISION low\n"),
+            expect_parse_error("two figures", "vos_mv = 1.0\nvos_mv = 2.0\n"),
+        ]
     failed = results.count(False)
     print(f"{len(results) - failed} of {len(results)} offset search tests passed")
     return 1 if failed else 0
