@@ -9,6 +9,7 @@ module tidbuf_seq_tb;
     localparam int LAST_EDGE = 49;
     localparam realtime EARLIEST_STROBE = 4000ns;
     localparam realtime LATEST_STROBE = 4100ns;
+    localparam realtime SLOW_PART_SETTLE = 4150ns;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
@@ -19,10 +20,12 @@ module tidbuf_seq_tb;
     bit      clock_running = 1'b0;
     bit      reset_applied = 1'b0;
     logic    verdict = 1'b0;
+    bit      slow_part = 1'b0;
     int      edge_number = -1;
     int      passed = 0;
     int      failed = 0;
     int      unknown_outputs = 0;
+    int      known_misses = 0;
 
     int      strobe_pulses;
     int      strobe_first_edge;
@@ -59,10 +62,11 @@ module tidbuf_seq_tb;
     end
 
     // Resolve the comparator shortly after the strobe rises
+    // A slow part reads PASS only when the strobe comes after it has settled.
     always @(posedge strobe) begin
         strobe_pulses++;
         strobe_rise_time = $realtime;
-        #3ns decision = verdict;
+        #3ns decision = slow_part ? strobe_rise_time - test_rise_time >= SLOW_PART_SETTLE : verdict;
     end
 
     // Sample the outputs after each edge
@@ -110,6 +114,17 @@ module tidbuf_seq_tb;
         end else begin
             failed++;
             $display("  FAIL  %s", what);
+        end
+    endtask
+
+    // Count a documented hole apart from the failures
+    task automatic check_known_miss(input string what, input bit condition);
+        if (condition) begin
+            passed++;
+            $display("  ok    %s", what);
+        end else begin
+            known_misses++;
+            $display("  KNOWN MISS  %s", what);
         end
     endtask
 
@@ -194,6 +209,28 @@ module tidbuf_seq_tb;
         $timeformat(-9, 0, " ns", 0);
         $display("Sequencer testbench");
 
+        // No logic on CLK can tell a register that powered up armed from an armed one, so this case
+        // stays a known miss. The tester must pulse RST_N after power-up to close it.
+        $display("arm register powered up set, RST_N never pulsed, clock started after TEST rises");
+        test = 1'b0;
+        force dut.arm = 2'b11;
+        #1ns;
+        release dut.arm;
+        #100ns;
+        slow_part = 1'b1;
+        raise_test(1'b0);
+        #200ns;
+        start_clock();
+        while (edge_number < LAST_EDGE)
+            @(posedge clk);
+        #10ns;
+        check($sformatf("unreset arm: one strobe pulse (%0d)", strobe_pulses), strobe_pulses == 1);
+        check_known_miss($sformatf("unreset arm: slow part strobed %.1f ns after TEST, PASS low (%b)",
+                                   strobe_rise_time - test_rise_time, pass),
+                         pass === 1'b0);
+        stop_clock();
+        slow_part = 1'b0;
+
         $display("reset without a clock");
         #20ns;
         rst_n = 1'b0;
@@ -221,6 +258,14 @@ module tidbuf_seq_tb;
         raise_test(1'b0);
         finish_screen("decision 0", 1'b0);
         lower_test();
+
+        $display("slow part on an armed screen");
+        wait_edges(3);
+        slow_part = 1'b1;
+        raise_test(1'b0);
+        finish_screen("slow part", 1'b0);
+        lower_test();
+        slow_part = 1'b0;
 
         $display("TEST held high for a long screen");
         wait_edges(3);
@@ -354,7 +399,9 @@ module tidbuf_seq_tb;
         $display("checks = %0d", passed + failed);
         $display("failures = %0d", failed);
         $display("unknown_outputs = %0d", unknown_outputs);
+        $display("known_misses = %0d", known_misses);
         $display("%0d passed, %0d failed", passed, failed);
+        $display("known misses, counted apart from the failures: %0d", known_misses);
         if (failed != 0)
             $fatal(1, "sequencer testbench failed");
         $finish;
