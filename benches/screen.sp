@@ -25,19 +25,21 @@ ssample vout_copy held sample 0 sample_switch
 .model sample_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 cheld held 0 1p
 ehold held_copy 0 held 0 1
-vvth vth_src held_copy pwl(0 -0.01 6.5u -0.01 6.6u 0.01)
+vvth vth_src held_copy pwl(0 -0.01 14.5u -0.01 14.6u 0.01)
 rvth vth_src vth 1k
 cvth vth 0 2p
 
-* 10 MHz clock, stopped from 6.2 to 7.5 us while TEST is low
-vclk_first clk_mid 0 pulse(0 {vdd} 0.2u 1n 1n 49n 100n 60)
-vclk_second clk_src clk_mid pulse(0 {vdd} 7.5u 1n 1n 49n 100n 55)
+* 10 MHz clock, stopped from 14.2 to 15.5 us while TEST is low
+vclk_first clk_mid 0 pulse(0 {vdd} 0.2u 1n 1n 49n 100n 140)
+vclk_second clk_src clk_mid pulse(0 {vdd} 15.5u 1n 1n 49n 100n 55)
 rclk clk_src clk 50
 cclk clk 0 0.1p
 
 * TEST high for each screen, and high at the operating point that sets the threshold
-vtest_drive test_src 0 pwl(0 {vdd} 0.1u {vdd} 0.101u 0 1.05u 0 1.051u {vdd}
-+ 6.05u {vdd} 6.051u 0 8.05u 0 8.051u {vdd})
+* Hold TEST low for 9 us before the first screen, so a part that settles slowly still starts from
+* the low level. A short wait leaves such a part near the threshold, and it passes.
+vtest_drive test_src 0 pwl(0 {vdd} 0.1u {vdd} 0.101u 0 9.05u 0 9.051u {vdd}
++ 14.05u {vdd} 14.051u 0 16.05u 0 16.051u {vdd})
 rtest test_src test 50
 ctest test 0 0.1p
 vrst rst_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
@@ -59,36 +61,46 @@ cpass pass 0 0.1p
 cdone done 0 0.1p
 
 .control
-save v(vout) v(vth) v(held) v(vdd) v(test) v(pass) v(done) v(xdut.strobe_local)
-tran 1n 13u
+save v(vout) v(vth) v(held) v(vdd) v(test) v(pass) v(done) v(xdut.strobe_local) v(vtest) v(vref_in)
+tran 1n 21u
 let half = v(vdd)[0] / 2
 let settled = v(held)[0]
+let low_level = settled - (v(vtest)[0] - v(vref_in)[0])
 meas tran test_first when v(test)=$&half rise=1
 meas tran strobe_first when v(xdut.strobe_local)=$&half rise=1
-meas tran pass_below_v find v(pass) at=5.8u
-meas tran done_below_v find v(done) at=5.8u
-meas tran pass_above_v find v(pass) at=12.8u
-meas tran done_above_v find v(done) at=12.8u
+meas tran pass_below_v find v(pass) at=13.8u
+meas tran done_below_v find v(done) at=13.8u
+meas tran pass_above_v find v(pass) at=20.8u
+meas tran done_above_v find v(done) at=20.8u
 let before = strobe_first - 2n
 let after = strobe_first + 200n
 meas tran vth_before find v(vth) at=$&before
 meas tran vth_low min v(vth) from=$&strobe_first to=$&after
 meas tran vth_high max v(vth) from=$&strobe_first to=$&after
 meas tran vout_strobe find v(vout) at=$&strobe_first
+let start = test_first - 2n
+meas tran vout_start find v(vout) at=$&start
 
-* Screens start at 1.05 and 8.05 us, and PASS is read after each strobe has fallen.
+* Screens start at 9.05 and 16.05 us, and PASS is read after each strobe has fallen.
+* The first screen counts only if the output started within 2 mV of the level that VREF_IN sets.
 let pass_below = pass_below_v gt half
 let pass_above = pass_above_v gt half
 let done_both = (done_below_v gt half) and (done_above_v gt half)
 let kick_mv = 1000 * max(abs(vth_low - vth_before), abs(vth_high - vth_before))
 let error_mv = 1000 * (vout_strobe - settled)
+let start_mv = 1000 * (vout_start - low_level)
+let started = abs(start_mv) lt 2
 let strobe_us = (strobe_first - test_first) * 1e6
-let ok = pass_below and (not pass_above) and done_both
-print settled pass_below pass_above done_both kick_mv error_mv strobe_us ok
+let ok = pass_below and (not pass_above) and done_both and started
+print settled pass_below pass_above done_both kick_mv error_mv start_mv strobe_us ok
 if ok
   echo "screen: PASS latched 10 mV below the settled level, and not 10 mV above"
 else
-  echo "screen: FAIL"
+  if started
+    echo "screen: FAIL"
+  else
+    echo "screen: FAIL, the output started the screen $&start_mv mV from its low level"
+  end
 end
 .endc
 .end
