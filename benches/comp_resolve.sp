@@ -6,11 +6,11 @@
 vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
 
-* TEST from the tester at 200 ns behind 50 Ohm
-vtest_drive test_src 0 pwl(0 0 200n 0 201n {vdd})
+* TEST from the tester at 200 ns behind 50 Ohm, low again from 3.7 to 3.8 us
+vtest_drive test_src 0 pwl(0 0 200n 0 201n {vdd} 3.7u {vdd} 3.701u 0 3.8u 0 3.801u {vdd})
 rtest test_src test 50
 
-* strobes at 0.5, 1.5 and 2.5 us from a 10 MHz-class pulse behind 50 Ohm
+* strobes at 0.5, 1.5, 2.5 and 3.5 us from a 10 MHz-class pulse behind 50 Ohm
 vstrobe strobe_src 0 pulse(0 {vdd} 500n 1n 1n 99n 1u)
 rstrobe strobe_src strobe_in 50
 xbuf vdd 0 strobe_in strobe tidbuf_strobe
@@ -20,8 +20,9 @@ vvin vin_src 0 {vin}
 rvin vin_src vin 1k
 cvin vin 0 150p
 
-* VTH from the tester, above VIN, then below, then above again
-vvth vth_src 0 pwl(0 {vin+overdrive} 1u {vin+overdrive} 1.001u {vin-overdrive} 2u {vin-overdrive} 2.001u {vin+overdrive})
+* VTH from the tester, above VIN, then below, above and below again
+vvth vth_src 0 pwl(0 {vin+overdrive} 1u {vin+overdrive} 1.001u {vin-overdrive} 2u {vin-overdrive} 2.001u {vin+overdrive}
++ 3u {vin+overdrive} 3.001u {vin-overdrive})
 rvth vth_src vth 1k
 cvth vth 0 2p
 
@@ -30,7 +31,7 @@ xdut vddc 0 vin vth strobe test decision tidbuf_comp
 cdec decision 0 5f
 
 .control
-tran 0.05n 3u
+tran 0.05n 4u
 meas tran supply find v(vdd) at=10n
 let half = 0.5 * supply
 
@@ -40,6 +41,13 @@ meas tran second find v(decision) at=1.95u
 meas tran third find v(decision) at=2.95u
 let decisions_ok = (first lt 0.1 * supply) * (second gt 0.9 * supply) * (third lt 0.1 * supply)
 echo "decisions_ok = $&decisions_ok"
+
+* check that TEST low clears a held PASS, and that it stays cleared once TEST is back
+meas tran fourth find v(decision) at=3.65u
+meas tran during find v(decision) at=3.79u
+meas tran after find v(decision) at=3.95u
+let cleared_ok = (fourth gt 0.9 * supply) * (during lt 0.1 * supply) * (after lt 0.1 * supply)
+echo "cleared_ok = $&cleared_ok"
 
 * time DECISION from the strobe at the comparator, rising and falling
 meas tran resolve_rise trig v(strobe) val=$&half rise=2 targ v(decision) val=$&half rise=1 td=1.4u
