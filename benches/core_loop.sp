@@ -22,7 +22,7 @@ xcore vdd 0 vinp inm vout vbn vbnc vbp vbpc tidbuf_core
 vinj inm vout dc 0 ac 1
 
 * loads on VOUT
-xcomp vdd 0 vout vth 0 decision tidbuf_comp
+xcomp vdd 0 vout vth 0 0 decision tidbuf_comp
 vth vth 0 {vref - 0.01}
 cline vout 0 {cload}
 

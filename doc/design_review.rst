@@ -68,7 +68,8 @@ it now.
      - minor
      - The drawn core would have been judged by limits of the project's own.
      - The core's limits are locked, kind analog, with the same corners.
-     - Pending until the core is drawn (tidbuf_core on the pending list).
+     - signoff run on signoff/tidbuf_core.toml (drc, lvs, pex and core_pm) in
+       CI.
    * - R7
      - minor
      - CLK entered only the digital side, against the rule that benches feed
@@ -101,8 +102,8 @@ it now.
        only after TEST rose cannot be seen by logic on that clock, and is
        left to the tester rule.
      - make test-seq (CLK started after TEST rises, RST_N released with TEST
-       high) and make test-cosim. The screen rows with a slow buffer wait
-       for the model-based sequencer bench (seq_bench, pending).
+       high) and make test-cosim. The sequencer bench around the buffer model
+       (seq_bench) is pending with the model.
    * - S2
      - serious
      - With 50 pF at ff_cold an extra lag in the Miller loop can raise the
@@ -114,5 +115,153 @@ it now.
        negative margin. The settling steps also run into 50 pF at every
        corner.
      - loop (pm at 50 pF), and the project's rows settle_rise_50p and
-       settle_fall_50p. The extracted core's 50 pF settling waits for the
-       layout.
+       settle_fall_50p, all on the extracted core.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was run at eight crossing corners of the ranges, its loop
+gain was measured a second way, and its cells, decks, logic and documents
+were read as at a design review. Each case was then run again on the mended
+circuit. The figures below come from `signoff run signoff/tidbuf.toml` of
+2026-12-24 on commit fe235fe, with the core extracted, and from `make
+crossings` on the same commit (see the crossing runs document).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - C1
+     - serious
+     - At ff, 125 C, wcs resistors and 0.15 V the input pair had 80 mV of
+       Vds against 146 mV of Vdsat. The gain fell to 75 dB and the
+       unity-gain frequency with 150 pF to 1.30 MHz at 1.08 V and 1.05 MHz
+       at 1.32 V. At ff, 125 C with bcs passives and 0.35 V the phase margin
+       was 49.6 to 50.2 deg.
+     - The pair's NWell is on VDD, so the body effect lifts its source above
+       the fold nodes. The stage-two mirror MN22/MN23 was widened to 16 x 2
+       um, because in triode at ff and 125 C it shunted Ra and cut the phase
+       margin. Now 99.5 dB, 2.62 MHz and 60.4 deg at the fast and hot rows
+       (extracted), and 54.9 deg worst at the crossings, with bcs passives
+       at 1.32 V (extracted).
+     - Project rows gain_fast_hot, ugf_fast_hot and pm_fast_hot (ff, 125 C,
+       1.08 and 1.32 V), gain_levels at 0.15 and 0.35 V at every corner, and
+       make crossings.
+   * - C2
+     - serious
+     - At ss_hot with 0.15 V out, MN3 had 150 mV of Vds against 158 mV and
+       the load cascode MP6 188 mV against 203 mV, while MP4 below it had
+       74 mV to spare.
+     - The vbpc replica's triode device MPB went from 2 to 6 um, so the load
+       mirror keeps its own saturation voltage and MP6 the rest. MP5, MP6 and
+       the replica MPA went to 8 x 1 um for a lower saturation voltage. MP6
+       now has 80 mV to spare at ss_hot. MN3 is judged by the loop rows at
+       0.15 V (see P2).
+     - loop rows at 0.15 V at every corner, gain_levels.
+   * - C3
+     - serious
+     - The NOR latch kept the last decision, or its power-up state, between
+       screens, so a strobe that never arrived left PASS to a stale state.
+     - TESTB, from an inverter inside tidbuf_comp, is a third input on the Q
+       side of the NOR latch, so DECISION is low while TEST is low. SET and
+       RESET keep equal loads.
+     - comp_cleared at every corner (TEST low clears a held PASS), and the
+       faults strobe_cut (screen_tt) and latch_clear_cut (comp_cleared).
+   * - C4
+     - serious
+     - The screen showed a settled part passing and a high threshold
+       failing, but never a slow part failing. With the old 0.95 us wait a
+       slow part also started the screen near its threshold and passed.
+     - TEST is held low for 9 us before the first screen, and a screen whose
+       output starts more than 2 mV from its low level fails. The fault
+       vbp_mirror_ratio draws the bias copy MN1 at a tenth of its ratio. That
+       part settles in 4.6 us and is 10.9 mV short at the strobe at tt, so
+       PASS stays low. The design was not slowed.
+     - [[fault]] vbp_mirror_ratio on screen_tt, in CI.
+   * - C5
+     - minor
+     - comp_offset ran at 0.25 V only, gain margin was held by no row, the
+       kick figure differed between documents, and the noise figure left out
+       IREF's noise without saying so.
+     - comp_offset_high at 0.35 V (3.21 mV, 3 sigma of 30), the row
+       gain_margin of at least 8 dB (10.25 dB worst), one kick figure
+       (0.68 mV, the worst of comp_kick and screen_kick), and the README
+       states that the noise row leaves out IREF.
+     - comp_offset_high and gain_margin in CI.
+
+Review of the plan's changes
+----------------------------
+
+The plan's sections on headroom, screen integrity, the drawn core and the
+model were read with the specification and the first circuit, working cases
+by hand and with one small loop script.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - P1
+     - serious
+     - Fold nodes that track the pair's source cannot give the pair headroom
+       at ff, 125 C, 0.15 V and still feed the fold cascodes at ss_cold with
+       0.35 V in.
+     - The pair's source is raised where it is low, by the body effect of a
+       VDD well. The tail keeps 257 mV of Vsd at ss_cold, 0.35 V, 1.08 V.
+     - The fast and hot rows, loop at ss_cold with 0.35 V, and make
+       crossings (slow and cold at 1.32 V too).
+   * - P2
+     - serious
+     - A 50 mV saturation margin for M3 at 0.15 V out needs 100 mV of
+       saturation voltage, which no size gives above 27 C.
+     - No fixed margin for M3. The loop rows at 0.15 V judge it.
+     - ugf, pm and gain_levels at 0.15 V.
+   * - P3
+     - serious
+     - A pair whose bulk is its tail, in one NWell with MP0, would
+       forward-bias MP0's source junction, and LVS fails on one of the bulks.
+     - The pair's bulk is VDD, so the pair, its dummies and MP0 share one
+       VDD well.
+     - lvs of tidbuf_core.
+   * - P4
+     - serious
+     - A slew limit on the model's output winds up the dominant integrator.
+     - The model clamps the current into its dominant integrator.
+     - Pending with the model (model_ugf, seq_bench).
+   * - P5
+     - serious
+     - An arm register that powers up set, with RST_N never pulsed, lets a
+       clock started after TEST rises strobe late, and a slow part passes.
+     - The tester procedure starts with RST_N low after power-up (README).
+       The sequencer testbench keeps the unreset case as a known miss,
+       counted apart from its failures.
+     - make test-seq (100 passed, 1 known miss) and seq_testbench.
+   * - P6
+     - minor
+     - A comparator bench that leaves TEST low reads FAIL at every trial.
+     - comp_offset, comp_resolve and strobe_edge drive TEST high behind
+       50 Ohm, and the trip search fails when it never sees both verdicts.
+     - comp_offset, comp_resolve, and make test-comp (a stuck output and a
+       bench with TEST left low are both refused).
+   * - P7
+     - minor
+     - Ten fingers per pair device make five units each, so one row cannot
+       be common-centroid.
+     - Two rows of 12 fingers, BAABBAABBA and ABBAABBAAB, ten units per
+       device with a dummy at each end.
+     - lvs of tidbuf_core, and offset on the extracted core (1.43 mV).
+   * - P8
+     - minor
+     - Benches share no results, so the model bench must run the transistor
+       step itself.
+     - The model bench runs the AC sweep and the step at each corner.
+     - Pending with the model (model_ugf).

@@ -144,3 +144,22 @@ Stale layout after a failed script
    A layout script that stopped with an error left the previous GDS in
    place, and signoff judged that one. `make layout` now deletes the GDS
    first and fails when KLayout writes none.
+
+Screen bench passed a slow part
+   TEST was low for only 0.95 us before the first screen. A part with a
+   starved tail had fallen only partly toward its 0.15 V level, so it
+   started near its threshold and passed, 5.9 mV short at the strobe. TEST
+   is now low for 9 us, and a screen that starts more than 2 mV from the low
+   level fails.
+
+Stand-in mode test
+   ngspice evaluated `{standin_mode} == 3` as false with the parameter at 3,
+   so the comparator stand-in of the offset-search tests picked the wrong
+   mode. The modes are now told apart by thresholds.
+
+Circuit fault that no longer reached the benches
+   The first slow-part fault swapped the width and length of the tail MP0
+   in the stage-one device list. Once the core was drawn, every bench
+   simulated its extraction, so that patch changed nothing that ran. The
+   slow part now comes from the bias cell, which stays schematic (MN1 at a
+   tenth of its ratio).

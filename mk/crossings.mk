@@ -5,7 +5,7 @@ CROSSINGS_CORNERS = $(shell sed -n 's/^name = "\([sf][sf]_[a-z]*_[0-9v]*_r[bw]c[
 CROSSINGS_JOBS ?= 6
 
 # The screen runs once, at the corner where the block benches came out worst
-CROSSINGS_SCREEN_CORNER ?= ff_hot_1v08_rbcb
+CROSSINGS_SCREEN_CORNER ?= ff_hot_1v32_rbcb
 
 .PHONY: crossings test-crossings
 

@@ -13,10 +13,10 @@ def run(path):
     return subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True, timeout=60)
 
 
-# Read the cells of one corner's table row
-def cells(text, corner):
+# Read the cells of one table row, by its first cell
+def cells(text, first):
     lines = text.splitlines()
-    start = lines.index(f"   * - {corner}")
+    start = lines.index(f"   * - {first}")
     row = []
     for line in lines[start + 1:]:
         if line.startswith("   * - "):
@@ -25,23 +25,20 @@ def cells(text, corner):
     return row
 
 
-def headings(text):
-    lines = text.splitlines()
-    start = lines.index("   * - Corner")
-    row = []
-    for line in lines[start + 1:]:
-        if line.startswith("   * - "):
-            break
-        row.append(line.removeprefix("     - "))
-    return row
+def refused(tmp_path, text, words):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    done = run(path)
+    assert done.returncode != 0
+    assert words in done.stderr, done.stderr
 
 
 def test_worst_of_each_row_at_each_corner():
     done = run(CASES / "crossings_values.csv")
     assert done.returncode == 0, done.stderr
-    assert headings(done.stdout) == ["Netlist", "Gain, 0.25 V (dB)", "PM (deg)", "Start-up (us)"]
-    assert cells(done.stdout, "tt") == ["schematic", "110.5", "55.5", "1.25"]
-    assert cells(done.stdout, "ff_hot") == ["extracted", "", "48.5", "3.5"]
+    assert cells(done.stdout, "Corner") == ["Gain, 0.25 V (dB)", "PM (deg)", "Start-up (us)"]
+    assert cells(done.stdout, "tt") == ["110.5", "55.5", "1.25"]
+    assert cells(done.stdout, "ff_hot") == ["", "48.5", "3.5"]
 
 
 def test_worst_in_both_orders(tmp_path):
@@ -50,8 +47,8 @@ def test_worst_in_both_orders(tmp_path):
     reordered.write_text("\n".join([text[0]] + text[1:][::-1]) + "\n")
     done = run(reordered)
     assert done.returncode == 0, done.stderr
-    assert cells(done.stdout, "tt") == ["schematic", "110.5", "55.5", "1.25"]
-    assert cells(done.stdout, "ff_hot") == ["extracted", "", "48.5", "3.5"]
+    assert cells(done.stdout, "tt") == ["110.5", "55.5", "1.25"]
+    assert cells(done.stdout, "ff_hot") == ["", "48.5", "3.5"]
 
 
 def test_missing_file_fails(tmp_path):
@@ -61,24 +58,12 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_garbled_value_fails(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\npm,tt cload=150p,fifty,deg,schematic\n")
-    done = run(path)
-    assert done.returncode != 0
-    assert "no number" in done.stderr
+    refused(tmp_path, "row,where,value,unit,netlist\npm,tt cload=150p,fifty,deg,schematic\n", "no number")
 
 
 def test_missing_columns_fail(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("name,corner\npm,tt\n")
-    done = run(path)
-    assert done.returncode != 0
-    assert "columns" in done.stderr
+    refused(tmp_path, "name,corner\npm,tt\n", "columns")
 
 
 def test_no_crossing_rows_fails(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\nnoise,tt,12.0,uVrms,schematic\n")
-    done = run(path)
-    assert done.returncode != 0
-    assert "none of the crossing rows" in done.stderr
+    refused(tmp_path, "row,where,value,unit,netlist\nnoise,tt,12.0,uVrms,schematic\n", "none of the crossing rows")

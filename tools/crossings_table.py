@@ -33,7 +33,6 @@ def read_values(path):
     known = {name: worst for name, _, worst in COLUMNS}
     values = {}
     corners = []
-    netlists = {}
     try:
         stream = open(path, newline="", encoding="utf-8")
     except OSError as error:
@@ -57,22 +56,20 @@ def read_values(path):
                 raise TableError(f"{path} line {number} names no corner")
             if corner not in corners:
                 corners.append(corner)
-            netlists.setdefault(corner, set()).add(record.get("netlist") or "unknown")
             key = (corner, row)
             values[key] = known[row](values[key], value) if key in values else value
     if not values:
         raise TableError(f"{path} holds none of the crossing rows")
-    return corners, values, netlists
+    return corners, values
 
 
 # Format one reStructuredText list table
-def format_table(corners, values, netlists):
+def format_table(corners, values):
     columns = [column for column in COLUMNS if any((corner, column[0]) in values for corner in corners)]
-    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Netlist"]
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Corner"]
     lines += [f"     - {heading}" for _, heading, _ in columns]
     for corner in corners:
         lines.append(f"   * - {corner}")
-        lines.append("     - " + ", ".join(sorted(netlists[corner])))
         for row, _, _ in columns:
             value = values.get((corner, row))
             lines.append("     - " + ("" if value is None else f"{value:.4g}"))
@@ -84,12 +81,12 @@ def main():
     parser.add_argument("values", help="spec/values.csv of a signoff sim run")
     arguments = parser.parse_args()
     try:
-        corners, values, netlists = read_values(arguments.values)
+        corners, values = read_values(arguments.values)
     except TableError as error:
         print(f"crossings_table: {error}", file=sys.stderr)
         sys.exit(1)
     print(f"crossings_table: {len(corners)} corners, {len(values)} figures", file=sys.stderr)
-    sys.stdout.write(format_table(corners, values, netlists))
+    sys.stdout.write(format_table(corners, values))
 
 
 if __name__ == "__main__":
