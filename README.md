@@ -23,50 +23,77 @@ SystemVerilog sequencer latches the result.
                                    |                    +------------------|-- [stage3: M30] --+
                                    |                                      VSS                  |
                                    +-----------------------------------------------------------+
- VOUT, VTH --> [comp: StrongARM, NOR latch] -- DECISION --> [tidbuf_seq] --> PASS, DONE
+ VOUT, VTH, TEST --> [comp: StrongARM, NOR latch] -- DECISION --> [tidbuf_seq] --> PASS, DONE
  CLK, RST_N, TEST ----------------------------------------> [tidbuf_seq] -- STROBE --> [strobe buffer] --> [comp]
 ```
 
 ## Results
 
-Every figure below is from the schematic: the leaf cells as transistors and
-the kit's rhigh and cap_cmim, with junction areas and estimated wire loads.
-The amplifier core is not drawn yet, so no figure is extracted and the model
-does not exist yet. The run that made them is `signoff run
-signoff/tidbuf.toml` of 2026-12-24 on commit 2cd0e4f, which ended SIGNOFF
-OPEN. "Worst" is over the four corners (tt, ss_hot, ss_cold, ff_cold), the
-reference levels 0.15, 0.25 and 0.35 V, and 150 and 50 pF where the row asks
-for them.
+The amplifier core (stage1, stage2, stage3, Ra, Ca and Cm) is drawn by
+layout/tidbuf_core.py and simulated as its Magic extraction with wiring
+capacitance. The bias, the transmission gates, the strobe buffer and the
+comparator stay schematics, with junction areas and estimated wire loads. A
+figure marked extracted ran the extracted core inside those schematics, and
+every such run printed core_extracted = 1. The real-number model does not
+exist yet.
+
+The figures come from `signoff run signoff/tidbuf.toml` of 2026-12-24 on
+commit fe235fe and `signoff run signoff/tidbuf_core.toml` on commit 118b50f,
+which differs only in the comparator tie of the core loop deck. Both ended
+SIGNOFF OPEN with only the pending rows open. "Worst" is over the four
+corners (tt, ss_hot, ss_cold, ff_cold), the reference levels 0.15, 0.25 and
+0.35 V, and 150 and 50 pF where the row asks for them.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| DC open-loop gain at 0.25 V | at least 85 dB (stretch 95 dB) | 108.9 dB | ss_hot | schematic |
-| Unity-gain frequency, 150 pF | at least 1.5 MHz | 2.11 MHz | ss_hot, 0.15 V | schematic |
-| Phase margin, 150 and 50 pF | at least 50 deg | 65.7 deg | ff_cold, 150 pF, 0.15 V | schematic |
-| Input-referred noise, 10 Hz to 100 kHz | at most 25 uVrms (stretch 15) | 17.2 uVrms | ss_hot | schematic |
-| 1% settling, rising 200 mV step | at most 4 us | 0.66 us | ss_hot | schematic |
-| 1% settling, falling 200 mV step | at most 4 us | 0.49 us | ss_hot | schematic |
-| 1% settling into 50 pF, either edge | at most 4 us | 0.49 us | ss_hot | schematic |
-| Start-up after the supply reaches 90% | at most 10 us | 1.31 us | ff_cold | schematic |
-| Buffer offset, 3 sigma of 30 samples | at most 6 mV | 1.37 mV | tt | schematic |
-| Comparator offset, 3 sigma of 30 samples | at most 6 mV | 3.53 mV | tt | schematic |
-| Supply current, IREF excluded | at most 240 uA | 131.8 uA | tt | schematic |
-| Screen, PASS 10 mV below and not 10 mV above | 1 | 1 | every corner | schematic, sequencer co-simulated |
-| Strobe after TEST rises | 4.0 to 4.1 us | 4.053 us | every corner | schematic, sequencer co-simulated |
-| Kick on VTH at the strobe | at most 1.5 mV | 0.67 mV | ff_cold | schematic |
+| DC open-loop gain at 0.25 V | at least 85 dB (stretch 95 dB) | 108.7 dB | ss_hot | extracted |
+| Gain at 0.15 and 0.35 V (project row) | at least 85 dB | 105.6 dB | ss_hot, 0.15 V | extracted |
+| Unity-gain frequency, 150 pF | at least 1.5 MHz | 2.18 MHz | ss_hot, 0.15 V | extracted |
+| Phase margin, 150 and 50 pF | at least 50 deg | 63.3 deg | ff_cold, 150 pF, 0.15 V | extracted |
+| Gain margin, 150 and 50 pF (project row) | at least 8 dB | 10.25 dB | ff_cold, 150 pF, 0.15 V | extracted |
+| Gain, UGF and PM at ff, 125 C, 1.08 and 1.32 V (project rows) | 85 dB, 1.5 MHz, 50 deg | 99.5 dB, 2.62 MHz, 60.4 deg | ff, 125 C | extracted |
+| Phase margin of the core alone (core_pm) | at least 50 deg | 63.4 deg | ff_cold, 150 pF | extracted |
+| Input-referred noise, 10 Hz to 100 kHz | at most 25 uVrms (stretch 15) | 16.9 uVrms | ss_hot | extracted |
+| 1% settling, rising 200 mV step | at most 4 us | 0.68 us | ss_hot | extracted |
+| 1% settling, falling 200 mV step | at most 4 us | 0.45 us | ss_hot | extracted |
+| 1% settling into 50 pF, either edge | at most 4 us | 0.46 us | ss_hot | extracted |
+| Start-up after the supply reaches 90% | at most 10 us | 1.39 us | ff_cold | extracted |
+| Buffer offset, 3 sigma of 30 samples | at most 6 mV | 1.43 mV | tt | extracted |
+| Comparator offset at 0.25 V, 3 sigma of 30 samples | at most 6 mV | 3.53 mV | tt | schematic |
+| Comparator offset at 0.35 V (project row) | at most 6 mV | 3.21 mV | tt | schematic |
+| Supply current, IREF excluded | at most 240 uA | 127.0 uA | tt | extracted |
+| Screen, PASS 10 mV below and not 10 mV above | 1 | 1 | every corner | extracted, sequencer co-simulated |
+| Strobe after TEST rises | 4.0 to 4.1 us | 4.053 us | every corner | extracted, sequencer co-simulated |
+| Kick on VTH at the strobe | at most 1.5 mV | 0.68 mV | ff_cold, 0.35 V | schematic |
 | Transmission-gate on-resistance at 0.35 V | at most 2 kOhm | 0.63 kOhm | ss_cold | schematic |
 | Comparator decision for 2 mV | at most 100 ns | 19.4 ns | ss_hot | schematic |
+| Comparator held at FAIL while TEST is low | 1 | 1 | every corner | schematic |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0 | Icarus | RTL |
+| Drawn core DRC errors, LVS | 0, match | 0, match | kit decks | layout |
+| Farthest N+ point from a substrate tie (LU.b) | at most 20 um | 9.70 um | core GDS | layout |
+| Places under the wide-line space | 0 | 0 | core GDS | layout |
 
-The stretch gain is met at every corner. The stretch noise of 15 uVrms is met
-at tt (12.8 uVrms) and the cold corners but missed at ss_hot, where the input
-pair and the load mirror's flicker noise dominate. A larger load mirror meets
-it but costs 5 to 9 deg of phase margin at ff_cold, so it was not taken.
+The kick figure is the worst of the comparator bench (0.68 mV) and the whole
+circuit (0.67 mV). The noise figure is the buffer's own. It leaves out the
+noise of the IREF source, which the chip supplies. The stretch gain is met at
+every corner. The stretch noise of 15 uVrms is met at tt (12.8 uVrms) and the
+cold corners but missed at ss_hot, where the input pair and the load
+mirror's flicker noise dominate.
+
+The same benches also ran once at the crossings that the ranges allow beyond
+the four corners, where every figure was met. doc/crossings.rst holds that
+table, and doc/design_review.rst the review cases with the run that covers
+each.
+
+signoff cannot take the last two figures as rows, because it accepts a
+command's figures only when the command reads the simulated netlist, and
+this one measures the GDS. They stay on the pending list with a reason that
+starts with "tool:", and `make check-kit-rules` holds them in `make test`.
 
 What is not built yet stands in signoff/pending, which CI prints: the
 real-number model and its agreement row, the sequencer's bench around the
-model and its OpenROAD flow, the drawn and extracted core, the planted
-faults, the crossing runs outside the corners, and the datasheet.
+model and its OpenROAD flow, the fault that moves a model figure, the logic
+fault, the datasheet and the 500 pF load range.
 
 ## Ports
 
@@ -80,7 +107,7 @@ takes CLK, RST_N, TEST and DECISION and gives STROBE, PASS and DONE.
 | IREF | input | 5 uA into the pin | bias reference current from the chip |
 | VREF_IN | input | 0.15 to 0.35 V | divided reference, held at 0.15 V by the tester during the screen |
 | VOUT | output | 0.15 to 0.35 V | buffered reference into the 150 pF line |
-| TEST | input | 0 or VDD | high selects VTEST and starts the screen |
+| TEST | input | 0 or VDD | high selects VTEST and starts the screen, low holds the comparator at FAIL |
 | VTEST | input | 0.35 V | tester's high level |
 | VTH | input | settled VOUT minus 10 mV | comparator threshold, 40 pF on chip |
 | STROBE | input | 0 or VDD | strobe from tidbuf_seq |
@@ -89,20 +116,53 @@ takes CLK, RST_N, TEST and DECISION and gives STROBE, PASS and DONE.
 | RST_N | input of tidbuf_seq | 0 or VDD | sequencer reset, active low |
 | PASS, DONE | outputs of tidbuf_seq | 0 or VDD | screen result and completion |
 
+## Drawn core
+
+![tidbuf_core layout](doc/tidbuf_core_layout.png)
+
+The picture is written by layout/tidbuf_core.py, the script that draws the
+core from the kit's PCells (`make layout`). The cell is 129.6 x 105.8 um. The
+transistors sit in rows on the left, with Metal1 verticals in a channel on
+each side and Metal2 running along the rows. The MIM column on the right
+holds Ca at the bottom, Ra as one straight rhigh bar above it, and Cm next
+to stage 1, with its bottom plate on VOUT and its top plate on v1. Every
+dummy is tied to VDD or VSS, and LVS drops it.
+
+| Rows, bottom to top | Devices | Arrangement |
+|---|---|---|
+| 1 to 4 | fold sinks MN5, MN6 | ABB, BAA, BAA, ABB, common-centroid |
+| 5 | stage-two mirror MN22, MN23, then M3 | ABBA |
+| 6 | fold cascodes MN3, MN4 | ABBA |
+| 7 | MP21, M30, then MP24 | two-finger units, 1:5 as BBBABBBBABBB |
+| 8, 9 | input pair MP1, MP2, with the tail MP0 beside row 9 | BAABBAABBA over ABBAABBAAB, ten units each |
+| 10 | load cascodes and load mirror MP5, MP3, MP4, MP6 | MP5 and MP6 on either side of the mirror |
+
+Three ptap1 rows keep every N+ area within 10 um of a substrate tie, and one
+VDD NWell with three ntap1 rows holds every PMOS, because the pair's bulk is
+VDD. The extraction adds 462 fF of wiring capacitance, 40 fF of it on v1 and
+62 fF on VOUT.
+
 ## Running the screen
 
-The tester holds VREF_IN at 0.15 V, sets VTH 10 mV below the settled output
-and runs CLK with RST_N high for at least two cycles while TEST is low. When
-TEST rises, the input switches to VTEST and the sequencer counts 40 clock
-cycles. It strobes the comparator once, 4.0 to 4.1 us after TEST rose, and
-stores the held decision in PASS at the next edge, where DONE is set. PASS
-and DONE stay valid while TEST is high. TEST low or RST_N low clears them at
-once. A screen that starts without the two armed cycles still strobes and sets
+After power-up you must pulse RST_N low. Then hold VREF_IN at 0.15 V, set
+VTH 10 mV below the settled output and run CLK with RST_N high for at least
+two cycles while TEST is low. When TEST rises, the input switches to VTEST
+and the sequencer counts 40 clock cycles. It strobes the comparator once,
+4.0 to 4.1 us after TEST rose, and stores the held decision in PASS at the
+next edge, where DONE is set. PASS and DONE stay valid while TEST is high.
+TEST low or RST_N low clears them at once, and TEST low also holds the
+comparator at FAIL, so PASS can only come from a strobe of the current
+screen.
+
+A screen that starts without the two armed cycles still strobes and sets
 DONE, but PASS stays low. A clock that starts only after TEST rises, or a
-reset released while TEST is high, therefore cannot pass a slow part. A clock
-that ran, stopped while TEST was low and restarted only after TEST rose
-cannot be seen by logic on that clock, so you must keep CLK running from two
-cycles before TEST rises until DONE.
+reset released while TEST is high, therefore cannot pass a slow part. Two
+cases cannot be seen by logic on CLK, so you must avoid them. An arm register
+that powered up set looks like an armed one, which is why the reset after
+power-up is required (the sequencer testbench keeps this case as a known
+miss). A clock that ran, stopped while TEST was low and restarted only after
+TEST rose is the other, so keep CLK running from two cycles before TEST rises
+until DONE.
 
 ## Using the project
 
@@ -114,8 +174,10 @@ $PDK_ROOT (default /opt/pdk).
 | `signoff` | the project's sign-off; only a run that ends SIGNOFF PASS is signed off |
 | ngspice 45 with OSDI and XSPICE d_cosim | every bench |
 | xschem | netlists the leaf cells |
+| KLayout 0.30 | draws the core from the kit's PCells |
+| Magic and Netgen | extraction and LVS, run by signoff |
 | Icarus Verilog | the sequencer, in its testbench and in d_cosim |
-| Python 3 with pytest | the measurement scripts and their tests |
+| Python 3 with pytest, NumPy and the klayout module | the measurement scripts, the kit rule script and their tests |
 
 On a fresh machine, this command builds everything and runs the screen and
 the 200 mV step at tt, printing PASS and the settling times:
@@ -123,10 +185,16 @@ the 200 mV step at tt, printing PASS and the settling times:
     make screen
 
 This command runs the project's own tests (schematics against their device
-lists, the sequencer testbench, the co-simulation deck and the measurement
-scripts):
+lists, the sequencer testbench, the co-simulation deck, the measurement and
+kit rule scripts, and LU.b and the wide-line spaces on the drawn core):
 
     make test
+
+These commands draw the core alone, and run the shortest bench of each block
+at the crossings outside CI (about 12 minutes on 7 cores):
+
+    make layout
+    make crossings
 
 CI (.ci/run) installs what it needs, builds everything from source, runs
 `signoff run` on each configuration in signoff/, prints signoff/pending and
@@ -138,36 +206,43 @@ runs `make test`.
 |---|---|
 | cells/ | leaf cells: device lists (.net, written by hand) and the xschem schematics and symbols typed out from them by tools/net2sch.py |
 | spice/ | the hand-written levels above the leaves, tidbuf_core and tidbuf |
+| layout/ | the core's layout script and the kit rule script |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | benches/ | ngspice decks, one for each bench, and the measurement scripts in benches/post/ |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | the project's tests, with their inputs in tests/cases/ |
-| doc/ | the design review and the design failures |
+| signoff/ | the configurations of the buffer and the drawn core, the locked limits, the pending list, and the crossing corners in signoff/crossings/ |
+| tools/ | the schematic writer and the crossing table script |
+| tests/ | the project's tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | the design review, the design failures, the crossing runs and the layout picture |
 
 ## CI time
 
-Measured on this 8-core machine on 2026-12-24, on commit 2cd0e4f. The
-configuration's time is from its `signoff run` in the work tree, and each
-bench's from one `signoff sim -j 1 signoff/tidbuf.toml BENCH --corner tt`,
-which adds about 1 s of its own.
+Measured on this 8-core machine on 2026-12-24. The configurations' times are
+from their `signoff run` in the work tree: signoff/tidbuf.toml with `-j 6` on
+commit fe235fe while another run used two cores, and signoff/tidbuf_core.toml
+with signoff's default on commit 118b50f. Each bench's time is from one
+`signoff sim -j 1 CONFIG BENCH --corner tt` on commit 118b50f, which adds
+about 1 s of its own.
 
 | Step | Wall time |
 |---|---|
-| `make clean all` (netlists and the sequencer build) | 1 s |
-| `signoff run signoff/tidbuf.toml` | 3 min 44 s |
-| `make test` | 13 s |
+| `make clean all` (netlists, the drawn core and the sequencer build) | 8 s |
+| `signoff run signoff/tidbuf.toml`, with its three planted faults | 13 min 25 s |
+| `signoff run signoff/tidbuf_core.toml`, with DRC, LVS, extraction and its fault | 23 s |
+| `make test` | 41 s |
 
 | Bench, at tt | Runs | Wall time |
 |---|---|---|
-| loop (.ac) | one load and reference level | 2.7 s |
-| noise (.noise) | one | 1.6 s |
-| offset (.op) | two mismatch samples, the fewest that signoff takes | 3.3 s |
-| tgate_ron | one | 1.3 s |
-| iq (20 us transient) | one | 3.3 s |
-| startup (30 us transient) | one | 9.2 s |
-| settle (18 us transient) | one load | 16.8 s |
-| strobe_edge | one | 17.4 s |
-| screen (13 us transient with d_cosim) | one | 34.8 s |
-| comp_offset (eleven strobes of a trip search) | two mismatch samples | 70.1 s |
-| comp_resolve (three strobes) | one input level | 39.9 s |
-| seq_reset (Icarus) | one | 1.0 s |
+| loop (.ac, extracted core) | one load and level at 27 C and two at 125 C | 12.0 s |
+| noise (.noise) | one | 4.4 s |
+| offset (.op) | two mismatch samples, the fewest that signoff takes | 5.9 s |
+| tgate_ron | one | 2.2 s |
+| iq (20 us transient) | one | 10.2 s |
+| startup (30 us transient) | one | 24.1 s |
+| settle (18 us transient) | one load | 32.0 s |
+| strobe_edge | one | 21.1 s |
+| screen (21 us transient with d_cosim) | one | 138.0 s |
+| comp_offset (eleven strobes of a trip search) | two mismatch samples at one level | 84.9 s |
+| comp_resolve (four strobes and a TEST pulse) | one input level | 77.0 s |
+| seq_reset (Icarus) | one | 1.2 s |
+| core_loop (.ac, extracted core) | one load | 6.5 s |
+| kit_rules (GDS) | one | 3.4 s |
