@@ -1,6 +1,9 @@
 tidbuf loop gain by voltage injection
 .param vref=0.25 cload=150p
 .include spice/tidbuf_core.spice
+.include build/cells/tidbuf_bias.spice
+.include build/cells/tidbuf_tgate.spice
+.include build/cells/tidbuf_comp.spice
 
 * supply and bench reference current
 vdd vdd 0 {vdd}
