@@ -87,10 +87,7 @@ def check_window(edge, start, end):
         raise DataError(f"{edge}: only {(end - start) * 1e6:.3g} us of run after the event")
 
 
-def measure_step(stop):
-    path, time, source, output = read_waveforms("settle.txt", stop)
-
-    # Find the two input edges
+def step_edges(path, time, source):
     middle = (min(source) + max(source)) / 2
     edges = crossings(time, source, middle)
     rises = [at for at, up in edges if up]
@@ -103,6 +100,14 @@ def measure_step(stop):
     check_window("rise", rise, fall)
     check_window("fall", fall, end)
     print(f"settling: edges at {rise * 1e6:.4g} us and {fall * 1e6:.4g} us", file=sys.stderr)
+    return rise, fall, end
+
+
+def measure_step(stop, name="settle.txt"):
+    path, time, source, output = read_waveforms(name, stop)
+
+    # Find the two input edges
+    rise, fall, end = step_edges(path, time, source)
 
     # Take the final levels
     rise_average = fall - FINAL_FRACTION * (fall - rise)
@@ -119,6 +124,14 @@ def measure_step(stop):
     rise_time = settle(time, output, rise, fall, rise_average, high, band, "rise", True)
     fall_time = settle(time, output, fall, end, fall_average, low, band, "fall", True)
     return {"rise_us": rise_time * 1e6, "fall_us": fall_time * 1e6}
+
+
+# Average the settled output less the input over both levels
+def offset(time, source, output):
+    rise, fall, end = step_edges("step", time, source)
+    windows = [(fall - FINAL_FRACTION * (fall - rise), fall), (end - FINAL_FRACTION * (end - fall), end)]
+    errors = [average(time, output, start, stop) - average(time, source, start, stop) for start, stop in windows]
+    return sum(errors) / len(errors)
 
 
 def measure_startup(stop):
