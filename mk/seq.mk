@@ -8,10 +8,12 @@ SEQ_IVERILOG_FLAGS := -g2012 -Wall -Wno-timescale
 SEQ_RTL := rtl/tidbuf_seq.sv
 COSIM_VVP := build/cosim/tidbuf_seq_cosim.vvp
 SEQ_TB_VVP := build/seq/tidbuf_seq_tb.vvp
+MODEL_RTL := rtl/tidbuf_model_corners.sv rtl/tidbuf_model.sv
+SCREEN_TB_VVP := build/seq/tidbuf_screen_tb.vvp
 
-.PHONY: cosim test-seq test-cosim
+.PHONY: cosim test-seq test-cosim test-screen
 
-test: test-seq test-cosim
+test: test-seq test-cosim test-screen
 
 # Compile the d_cosim wrapper for ivlng
 cosim: $(COSIM_VVP)
@@ -27,6 +29,17 @@ test-seq: $(SEQ_TB_VVP)
 
 $(SEQ_TB_VVP): tests/seq/tidbuf_seq_tb.sv $(SEQ_RTL) | build/seq
 	$(IVERILOG) $(SEQ_IVERILOG_FLAGS) -s tidbuf_seq_tb -o $@ $^
+
+# Run the screen testbench around the buffer model
+test-screen: SHELL := /bin/bash
+test-screen: $(SCREEN_TB_VVP)
+	set -o pipefail; $(VVP) -n $< | tee build/seq/tidbuf_screen_tb.log
+	grep -Eq '^checks = [0-9]+$$' build/seq/tidbuf_screen_tb.log
+	grep -Eq '^known_misses = [0-9]+$$' build/seq/tidbuf_screen_tb.log
+	grep -Eq '^failures = 0$$' build/seq/tidbuf_screen_tb.log
+
+$(SCREEN_TB_VVP): $(MODEL_RTL) tests/seq/tidbuf_screen_tb.sv $(SEQ_RTL) | build/seq
+	$(IVERILOG) $(SEQ_IVERILOG_FLAGS) -s tidbuf_screen_tb -o $@ $^
 
 # Run the co-simulation deck
 # Check the compiled sequencer first, because ngspice hangs when Icarus finds no file.
