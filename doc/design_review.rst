@@ -54,8 +54,8 @@ it now.
        shows it at once.
      - TEST low and RST_N low clear the count, PASS and DONE
        asynchronously. The release is synchronous through two flip-flops.
-     - screen (CLK stopped for 1.3 us between two screens), seq_reset and
-       the sequencer testbench (make test-seq).
+     - screen (CLK stopped for 1.3 us between two screens), seq_reset, the
+       sequencer testbench (make test-seq) and seq_bench (make test-screen).
    * - R5
      - serious
      - The kit draws a 2 nm length and 4 nm width error for every device. An
@@ -102,8 +102,9 @@ it now.
        only after TEST rose cannot be seen by logic on that clock, and is
        left to the tester rule.
      - make test-seq (CLK started after TEST rises, RST_N released with TEST
-       high) and make test-cosim. The sequencer bench around the buffer model
-       (seq_bench) is pending with the model.
+       high), make test-cosim, and seq_bench (make test-screen), where the
+       model of a part with a 3 us time constant, strobed 12 us after TEST
+       rises on a clock started late, leaves PASS low.
    * - S2
      - serious
      - With 50 pF at ff_cold an extra lag in the Miller loop can raise the
@@ -236,7 +237,8 @@ by hand and with one small loop script.
      - serious
      - A slew limit on the model's output winds up the dominant integrator.
      - The model clamps the current into its dominant integrator.
-     - Pending with the model (model_ugf, seq_bench).
+     - seq_bench, where the tt model settles before the strobe and passes.
+       model_ugf is pending.
    * - P5
      - serious
      - An arm register that powers up set, with RST_N never pulsed, lets a
@@ -244,7 +246,8 @@ by hand and with one small loop script.
      - The tester procedure starts with RST_N low after power-up (README).
        The sequencer testbench keeps the unreset case as a known miss,
        counted apart from its failures.
-     - make test-seq (100 passed, 1 known miss) and seq_testbench.
+     - make test-seq (100 passed, 1 known miss), seq_testbench and
+       seq_bench (64 checks, 1 known miss).
    * - P6
      - minor
      - A comparator bench that leaves TEST low reads FAIL at every trial.

@@ -91,9 +91,8 @@ this one measures the GDS. They stay on the pending list with a reason that
 starts with "tool:", and `make check-kit-rules` holds them in `make test`.
 
 What is not built yet stands in signoff/pending, which CI prints: the
-real-number model and its agreement row, the sequencer's bench around the
-model and its OpenROAD flow, the fault that moves a model figure, the logic
-fault, the datasheet and the 500 pF load range.
+real-number model and its agreement row, the sequencer's OpenROAD flow, the
+fault that moves a model figure, the datasheet and the 500 pF load range.
 
 ## Ports
 
@@ -185,7 +184,8 @@ the 200 mV step at tt, printing PASS and the settling times:
     make screen
 
 This command runs the project's own tests (schematics against their device
-lists, the sequencer testbench, the co-simulation deck, the measurement and
+lists, the sequencer testbench, the screen testbench around the buffer
+model, the co-simulation deck, the measurement and
 kit rule scripts, and LU.b and the wide-line spaces on the drawn core):
 
     make test
