@@ -52,7 +52,7 @@ module tidbuf_model_tb;
         .out(out)
     );
 
-    always @* inm = out + injected;
+    always_comb inm = out + injected;
 
     // Close the loop for the step
     tidbuf_model #(

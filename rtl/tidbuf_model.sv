@@ -100,7 +100,7 @@ module tidbuf_model
     real vinp;
 
     // Select the input as the transmission gates do
-    always @* vinp = TEST ? VTEST : VREF_IN;
+    always_comb vinp = TEST ? VTEST : VREF_IN;
 
     tidbuf_model_amp #(
         .CORNER(CORNER),
