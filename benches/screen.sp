@@ -63,6 +63,7 @@ cdone done 0 0.1p
 .control
 save v(vout) v(vth) v(held) v(vdd) v(test) v(pass) v(done) v(xdut.strobe_local) v(vtest) v(vref_in)
 tran 1n 21u
+wrdata screen.txt v(vout) v(vth) v(xdut.strobe_local) v(pass)
 let half = v(vdd)[0] / 2
 let settled = v(held)[0]
 let low_level = settled - (v(vtest)[0] - v(vref_in)[0])

@@ -1,0 +1,160 @@
+tidbuf datasheet
+================
+
+tidbuf is a low-noise reference buffer for IHP SG13G2. It buffers a divided
+reference of 0.15 to 0.35 V onto a 150 pF decoupled reference line in
+unity-gain feedback, from a 1.2 V core supply (1.08 to 1.32 V, -40 to
+125 C). The amplifier has three stages and is compensated by Impedance
+Adapting Compensation (IAC). A Miller capacitor Cm runs from the output back
+to the first stage, and a series Ra-Ca network loads the second-stage output
+in place of an inner Miller capacitor. A production settling screen is built
+in: transmission gates step the input, a StrongARM comparator checks the
+output 4 us later, and a small sequencer latches PASS.
+
+The amplifier core (the three stages, Ra, Ca and Cm) is drawn and extracted.
+The bias, the transmission gates, the strobe buffer and the comparator are
+schematics, and the sequencer is synthesisable SystemVerilog. A real-number
+SystemVerilog model of the buffer (rtl/tidbuf_model.sv) is provided for the
+chip's simulations.
+
+Block diagram
+-------------
+
+::
+
+   VREF_IN --[tgate, TEST low ]--+
+   VTEST   --[tgate, TEST high]--+--> vinp --+
+                                             |    +------------- Cm -------------+
+   IREF --> [bias] ==> vbn vbnc vbp vbpc     v    |                              |
+                                   vinm --> [stage1] -- v1 -- [stage2] -- v2 -- [stage3] --+--> VOUT
+                                    ^       folded      |      CS and     |                 |
+                                    |       cascode     |      mirror     Ra                |
+                                    |                   |                 Ca                |
+                                    |                   +------------ M30 feedforward ------+
+                                    +-------------------------------------------------------+
+   VOUT, VTH, TEST --> [comp: StrongARM, NOR latch] -- DECISION --> [tidbuf_seq] --> PASS, DONE
+   CLK, RST_N, TEST ------------------------------------------> [tidbuf_seq] -- STROBE --> [comp]
+
+Ports
+-----
+
+The analog top level is ``tidbuf`` (spice/tidbuf.spice). The sequencer
+``tidbuf_seq`` (rtl/tidbuf_seq.sv) is placed beside it in the chip's logic.
+
+=========  ==================  =========================  ==============================================
+Port       Direction           Level                      Use
+=========  ==================  =========================  ==============================================
+VDD, VSS   supply              1.08 to 1.32 V             core supply and ground
+IREF       input               5 uA into the pin          bias reference current from the chip
+VREF_IN    input               0.15 to 0.35 V             divided reference, 0.15 V during the screen
+VOUT       output              0.15 to 0.35 V             buffered reference into the 150 pF line
+TEST       input               0 or VDD                   high selects VTEST and starts the screen
+VTEST      input               0.35 V                     tester's high level
+VTH        input               settled VOUT less 10 mV    comparator threshold, 40 pF on chip
+STROBE     input               0 or VDD                   strobe from tidbuf_seq
+DECISION   output              0 or VDD                   comparator decision, held between strobes
+CLK        input, tidbuf_seq   10 MHz                     screen clock
+RST_N      input, tidbuf_seq   0 or VDD                   sequencer reset, active low
+PASS       output, tidbuf_seq  0 or VDD                   screen result, valid while TEST is high
+DONE       output, tidbuf_seq  0 or VDD                   screen completed
+=========  ==================  =========================  ==============================================
+
+Operating conditions
+--------------------
+
+=====================  ======================================
+Condition              Range
+=====================  ======================================
+Supply VDD             1.08 to 1.32 V
+Temperature            -40 to 125 C
+Reference VREF_IN      0.15 to 0.35 V
+Load on VOUT           50 to 150 pF
+Bias current IREF      5 uA, from the chip
+Screen clock CLK       10 MHz
+=====================  ======================================
+
+The corners of the sign-off are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C,
+bcs resistors, wcs capacitors), ss_cold (1.08 V, -40 C, wcs passives) and
+ff_cold (1.32 V, -40 C, wcs resistors, bcs capacitors). The fast and hot
+crossing (ff, 125 C, at 1.08 and 1.32 V) is run as rows of the project's own.
+
+Tester procedure
+----------------
+
+After power-up you must pulse RST_N low. Hold VREF_IN at 0.15 V and VTEST at
+0.35 V, and set VTH 10 mV below the output that VTEST settles to. Run CLK
+with RST_N high for at least two cycles while TEST is low, then raise TEST.
+The sequencer strobes the comparator once, 4.0 to 4.1 us after TEST rose,
+and stores the held decision in PASS at the next clock edge, where DONE is
+set. Read PASS while TEST is still high. TEST low or RST_N low clears PASS
+and DONE at once, and TEST low also holds the comparator at FAIL.
+
+Keep CLK running from two cycles before TEST rises until DONE. A sequencer
+whose arm register powered up set looks armed without the reset, so the
+reset after power-up is part of the procedure.
+
+Results
+-------
+
+Every figure below is the worst over the corners and conditions of its row,
+with the place where it occurred and the run that made it in brackets. A
+figure in the Model column is measured from the model's own simulation,
+after its parameters were fitted to the transistors of the same corner. The
+Schematic column simulates the core from its schematic, with junction areas
+and no wiring capacitance. The Extracted column simulates the core as its
+Magic extraction with wiring capacitance, with the other blocks as
+schematics. A row that is not met yet says pending.
+
+.. include:: datasheet_tables.rst
+
+Pending
+-------
+
+Two rows of the drawn core are pending. signoff takes a command bench's
+figures only when the command reads the simulated netlist, and the project's
+script for LU.b and the wide-line spaces measures the GDS. ``make test``
+holds both on the built GDS instead (``make check-kit-rules``). The second
+load range, with a switched Ca for loads up to 500 pF, is later work.
+
+Curves
+------
+
+.. figure:: datasheet_loop.png
+
+   Loop gain and phase with 150 pF at tt and at the corner of the lowest
+   phase margin (extracted core, run [A]).
+
+.. figure:: datasheet_step.png
+
+   The 200 mV step at tt into 150 pF and 50 pF (extracted core, run [A]),
+   with the model's step at tt.
+
+.. figure:: datasheet_screen.png
+
+   The screen at tt (extracted core, sequencer co-simulated, run [A]). The
+   first screen passes with VTH 10 mV below the settled level, and the second
+   does not with VTH 10 mV above.
+
+.. figure:: tidbuf_core_layout.png
+
+   The drawn core, 129.6 x 105.8 um (layout/tidbuf_core.py).
+
+Model
+-----
+
+The model (rtl/tidbuf_model.sv) steps the open-loop transfer
+
+    A(s) = A0 (1 + s/wz) / ((1 + s/wp1) (1 + s/(Q wn) + s^2/wn^2))
+
+every 0.5 ns in unity-gain feedback. The rising and falling slew limits clamp
+the rate of the dominant integrator, so a large step slews and then settles
+without wind-up. The fitted zero is a right-half-plane zero at every corner,
+because the feedthrough of Cm outweighs the Ra-Ca zero near crossover. The
+parameters of each corner are in rtl/tidbuf_model_corners.sv, typed out by
+tools/model_table.py from the model bench. Select a corner with the CORNER
+parameter (tt, ss_hot, ss_cold or ff_cold).
+
+The model lacks the slow tail of the Ra-Ca doublet, so its 1% settling is
+shorter than the transistors' (see the model and extracted columns). Use it
+for the chip's functional and timing simulations, not to judge settling
+margin.

@@ -1,0 +1,368 @@
+#!/usr/bin/env python3
+# Datasheet tables and plots
+
+import argparse
+import csv
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIGURATIONS = ["signoff/tidbuf.limits.toml", "signoff/tidbuf.toml", "signoff/tidbuf_core.limits.toml", "signoff/tidbuf_core.toml"]
+CORE_BENCHES = ["loop", "noise", "settle", "startup", "offset", "iq", "screen", "model"]
+
+# Datasheet line, then the rows of each view: model, schematic, extracted
+# A view's rows are read from its run: "model" and "extracted" from the run of
+# the buffer, "schematic" from the schematic run where the core is a schematic
+# and from the run of the buffer for blocks that stay schematics, "core" from
+# the run of the drawn core.
+AMPLIFIER = [
+    ("DC open-loop gain at 0.25 V", {"schematic": ["gain"], "extracted": ["gain"]}),
+    ("DC open-loop gain at 0.15 and 0.35 V", {"schematic": ["gain_levels"], "extracted": ["gain_levels"]}),
+    ("Unity-gain frequency, 150 pF", {"model": ["model_ugf_min"], "schematic": ["ugf"], "extracted": ["ugf"]}),
+    ("Phase margin, 150 and 50 pF", {"model": ["model_pm"], "schematic": ["pm"], "extracted": ["pm"]}),
+    ("Gain margin, 150 and 50 pF", {"schematic": ["gain_margin"], "extracted": ["gain_margin"]}),
+    ("Gain at ff, 125 C, 1.08 and 1.32 V", {"schematic": ["gain_fast_hot"], "extracted": ["gain_fast_hot"]}),
+    ("Unity-gain frequency at ff, 125 C", {"schematic": ["ugf_fast_hot"], "extracted": ["ugf_fast_hot"]}),
+    ("Phase margin at ff, 125 C", {"schematic": ["pm_fast_hot"], "extracted": ["pm_fast_hot"]}),
+    ("Phase margin of the core alone", {"core": ["core_pm"]}),
+    ("Input-referred noise, 10 Hz to 100 kHz", {"schematic": ["noise"], "extracted": ["noise"]}),
+    ("1% settling, rising step, 150 pF", {"model": ["model_settle_rise"], "schematic": ["settle_rise"], "extracted": ["settle_rise"]}),
+    ("1% settling, falling step, 150 pF", {"model": ["model_settle_fall"], "schematic": ["settle_fall"], "extracted": ["settle_fall"]}),
+    ("1% settling, rising step, 50 pF", {"schematic": ["settle_rise_50p"], "extracted": ["settle_rise_50p"]}),
+    ("1% settling, falling step, 50 pF", {"schematic": ["settle_fall_50p"], "extracted": ["settle_fall_50p"]}),
+    ("Start-up after the supply", {"schematic": ["startup"], "extracted": ["startup"]}),
+    ("Input offset, 3 sigma of 30 samples", {"schematic": ["offset"], "extracted": ["offset"]}),
+    ("Supply current, IREF excluded", {"schematic": ["supply"], "extracted": ["supply"]}),
+    ("Model UGF against the transistors", {"model": ["model_ugf"]}),
+]
+
+SCREEN = [
+    ("Screen at typical, PASS below and not above", {"schematic": ["screen_tt"], "extracted": ["screen_tt"]}),
+    ("Screen at every corner", {"schematic": ["screen"], "extracted": ["screen"]}),
+    ("Strobe after TEST rises", {"schematic": ["screen_strobe"], "extracted": ["screen_strobe"]}),
+    ("Kick on VTH in the whole circuit", {"schematic": ["screen_kick"], "extracted": ["screen_kick"]}),
+    ("Comparator offset at 0.25 V, 3 sigma", {"block": ["comp_offset"]}),
+    ("Comparator offset at 0.35 V, 3 sigma", {"block": ["comp_offset_high"]}),
+    ("Comparator decision for 2 mV", {"block": ["comp_resolve"]}),
+    ("Comparator decides both signs", {"block": ["comp_decisions"]}),
+    ("Comparator held at FAIL while TEST is low", {"block": ["comp_cleared"]}),
+    ("Kick on VTH at the comparator", {"block": ["comp_kick"]}),
+    ("Transmission-gate on-resistance at 0.35 V", {"block": ["tgate_ron"]}),
+    ("Strobe rise at the comparator", {"block": ["strobe_edges"]}),
+    ("Strobe fall at the comparator", {"block": ["strobe_edges_fall"]}),
+]
+
+LOGIC = [
+    ("Screen testbench around the model, failures", "seq_bench"),
+    ("Screen testbench, checks made", "seq_bench_checks"),
+    ("Sequencer testbench, failures", "seq_testbench"),
+    ("Unknown outputs after reset", "seq_reset"),
+    ("Detailed-route violations", "seq_route"),
+    ("Setup slack, slow corner", "seq_setup_slow"),
+    ("Hold slack, slow corner", "seq_hold_slow"),
+    ("Setup slack, fast corner", "seq_setup_fast"),
+    ("Hold slack, fast corner", "seq_hold_fast"),
+    ("Derate applied", "seq_derate"),
+]
+
+LAYOUT = [
+    ("Farthest N+ point from a substrate tie (LU.b)", "lu_tie"),
+    ("Places under the wide-line space", "wide_space"),
+]
+
+STRETCH = {"gain": "gain_stretch", "noise": "noise_stretch"}
+
+
+class SheetError(Exception):
+    pass
+
+
+def read_specs():
+    specs = {}
+    for name in CONFIGURATIONS:
+        for spec in tomllib.loads((ROOT / name).read_text()).get("spec", []):
+            specs[spec["name"]] = spec
+    return specs
+
+
+def read_pending():
+    pending = {}
+    for line in (ROOT / "signoff/pending").read_text().splitlines():
+        key, _, reason = line.partition(" ")
+        if key:
+            pending[key.split(":")[-1]] = reason.strip()
+    return pending
+
+
+def read_values(folder):
+    path = folder / "spec" / "values.csv"
+    if not path.is_file():
+        raise SheetError(f"{path} is missing")
+    values = {}
+    with open(path, newline="") as stream:
+        for record in csv.DictReader(stream):
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise SheetError(f"{path}: {record} holds no number") from None
+            values.setdefault(record["row"], []).append((value, record["where"]))
+    if not values:
+        raise SheetError(f"{path} holds no rows")
+    return values
+
+
+# Check that every simulation of the core ran its extraction
+def check_extracted(folder, expected):
+    seen = 0
+    for bench in CORE_BENCHES:
+        for log in (folder / "spec" / bench).glob("*/*.log"):
+            for line in log.read_text(errors="replace").splitlines():
+                if line.startswith("core_extracted = "):
+                    seen += 1
+                    if float(line.split("=")[1]) != expected:
+                        raise SheetError(f"{log} ran the core with core_extracted = {line.split('=')[1].strip()}")
+    if seen == 0:
+        raise SheetError(f"no log under {folder / 'spec'} says which core it ran")
+    return seen
+
+
+# Pick the value nearest its limit
+def worst(spec, entries):
+    low, high = spec.get("min"), spec.get("max")
+
+    def margin(entry):
+        value = entry[0]
+        margins = []
+        if low is not None:
+            margins.append(value - low)
+        if high is not None:
+            margins.append(high - value)
+        return min(margins)
+
+    return min(entries, key=margin)
+
+
+def limit_text(spec):
+    unit = f" {spec['unit']}" if spec.get("unit") else ""
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        if low == -high:
+            return f"within ±{high:g}{unit}"
+        return f"{low:g} to {high:g}{unit}"
+    if low is not None:
+        return f"at least {low:g}{unit}"
+    return f"at most {high:g}{unit}"
+
+
+def number(value):
+    if value == 0:
+        return "0"
+    digits = max(0, 2 - int(math.floor(math.log10(abs(value)))))
+    return f"{value:.{min(digits, 3)}f}"
+
+
+def cell(specs, runs, pending, view, rows):
+    texts = []
+    for row in rows:
+        values = runs[view]["values"].get(row)
+        if not values:
+            texts.append("pending" if row in pending else "not run")
+            continue
+        value, where = worst(specs[row], values)
+        where = where.replace(", 3sigma of 30 samples", "")
+        texts.append(f"{number(value)} ({where}) [{runs[view]['label']}]")
+    return "; ".join(texts)
+
+
+def table(headers, lines):
+    widths = [max(len(str(line[i])) for line in [headers] + lines) for i in range(len(headers))]
+    rule = "  ".join("=" * width for width in widths)
+    out = [rule, "  ".join(h.ljust(w) for h, w in zip(headers, widths)), rule]
+    out += ["  ".join(str(item).ljust(w) for item, w in zip(line, widths)) for line in lines]
+    out.append(rule)
+    return "\n".join(out)
+
+
+def results(specs, runs, pending):
+    listed = set(STRETCH.values())
+    amplifier, screen, logic, layout = [], [], [], []
+    for label, views in AMPLIFIER + SCREEN:
+        rows = next(iter(views.values()))
+        listed.update(row for names in views.values() for row in names)
+        spec = specs[rows[0]]
+        limit = limit_text(spec)
+        if rows[0] in STRETCH:
+            limit += f" (stretch {limit_text(specs[STRETCH[rows[0]]]).split(' ', 2)[-1]})"
+        line = [label, limit]
+        if (label, views) in AMPLIFIER:
+            line.append(cell(specs, runs, pending, "extracted", views["model"]) if "model" in views else "")
+            line.append(cell(specs, runs, pending, "schematic", views["schematic"]) if "schematic" in views else "")
+            if "core" in views:
+                line.append(cell(specs, runs, pending, "core", views["core"]))
+            else:
+                line.append(cell(specs, runs, pending, "extracted", views["extracted"]) if "extracted" in views else "")
+            amplifier.append(line)
+        else:
+            if "block" in views:
+                line += [cell(specs, runs, pending, "extracted", views["block"]), ""]
+            else:
+                line += [cell(specs, runs, pending, "schematic", views["schematic"]), cell(specs, runs, pending, "extracted", views["extracted"])]
+            screen.append(line)
+    for label, row in LOGIC:
+        listed.add(row)
+        logic.append([label, limit_text(specs[row]), cell(specs, runs, pending, "extracted", [row])])
+    for label, row in LAYOUT:
+        listed.add(row)
+        text = cell(specs, runs, pending, "core", [row])
+        if row in pending:
+            text = "pending, see below"
+        layout.append([label, limit_text(specs[row]), text])
+
+    missing = sorted(set(specs) - listed)
+    if missing:
+        raise SheetError(f"rows missing from the datasheet: {', '.join(missing)}")
+
+    parts = [
+        ".. Typed out by tools/datasheet.py from the runs named below. Rerun it rather than edit.",
+        "",
+        "Runs",
+        "----",
+        "",
+        table(["Label", "Run"], [[f"[{run['label']}]", run["name"]] for run in runs.values() if run.get("label")]),
+        "",
+        "Amplifier",
+        "---------",
+        "",
+        table(["Figure", "Limit", "Model", "Schematic", "Extracted"], amplifier),
+        "",
+        "Screen",
+        "------",
+        "",
+        "The comparator, the transmission gates and the strobe buffer stay schematics, so their rows have a schematic figure only, from the run of the whole buffer.",
+        "",
+        table(["Figure", "Limit", "Schematic", "Extracted core"], screen),
+        "",
+        "Sequencer",
+        "---------",
+        "",
+        table(["Figure", "Limit", "RTL and flow"], logic),
+        "",
+        "Layout rules of the project's own",
+        "---------------------------------",
+        "",
+        table(["Figure", "Limit", "Drawn core"], layout),
+        "",
+    ]
+    return "\n".join(parts)
+
+
+# Plots
+
+def read_columns(path, count):
+    if not path.is_file():
+        raise SheetError(f"{path} is missing")
+    rows = [[float(x) for x in line.split()] for line in path.read_text().splitlines() if line.strip()]
+    if len(rows) < 2 or any(len(row) != count for row in rows):
+        raise SheetError(f"{path} does not hold {count} columns")
+    return list(zip(*rows))
+
+
+def folder_of(where):
+    return where.split(",")[0].replace(" ", "_").replace("=", "_")
+
+
+def plot_loop(plt, run, worst_where, out):
+    import numpy as np
+    figure, (gain_axis, phase_axis) = plt.subplots(2, 1, sharex=True, figsize=(5.5, 4.2))
+    for where, style in (("tt cload=150p vref=0.25", "-"), (worst_where, "--")):
+        frequency, real, imaginary = read_columns(run / "spec" / "loop" / folder_of(where) / "loop.txt", 3)
+        values = np.array(real) + 1j * np.array(imaginary)
+        gain_axis.semilogx(frequency, 20 * np.log10(np.abs(values)), style, label=where)
+        phase_axis.semilogx(frequency, np.degrees(np.unwrap(np.angle(values))), style)
+    gain_axis.axhline(0, color="grey", linewidth=0.5)
+    phase_axis.axhline(-180, color="grey", linewidth=0.5)
+    gain_axis.set_ylabel("Loop gain (dB)")
+    phase_axis.set_ylabel("Phase (deg)")
+    phase_axis.set_xlabel("Frequency (Hz)")
+    phase_axis.set_ylim(-400, 10)
+    gain_axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
+def plot_step(plt, run, out):
+    figure, axis = plt.subplots(figsize=(5.5, 3.2))
+    for folder, label in (("tt", "150 pF"), ("tt_cload_50p", "50 pF")):
+        time, source, _, output = read_columns(run / "spec" / "settle" / folder / "settle.txt", 4)
+        axis.plot([t * 1e6 for t in time], output, label=f"VOUT, {label}")
+    time, source, _, output = read_columns(run / "spec" / "model" / "tt" / "model_step.txt", 4)
+    axis.plot([t * 1e6 for t in time], output, ":", label="VOUT, model, 150 pF")
+    axis.plot([t * 1e6 for t in time], source, color="grey", linewidth=0.6, label="VREF_IN")
+    axis.set_xlabel("Time (us)")
+    axis.set_ylabel("Voltage (V)")
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
+def plot_screen(plt, run, out):
+    columns = read_columns(run / "spec" / "screen" / "tt" / "screen.txt", 8)
+    time = [t * 1e6 for t in columns[0]]
+    figure, (level_axis, logic_axis) = plt.subplots(2, 1, sharex=True, figsize=(5.5, 4.0), height_ratios=[2, 1])
+    level_axis.plot(time, columns[1], label="VOUT")
+    level_axis.plot(time, columns[3], label="VTH")
+    level_axis.set_ylabel("Voltage (V)")
+    level_axis.legend(fontsize=7)
+    logic_axis.plot(time, columns[5], label="strobe at the comparator")
+    logic_axis.plot(time, columns[7], label="PASS")
+    logic_axis.set_xlabel("Time (us)")
+    logic_axis.set_ylabel("Voltage (V)")
+    logic_axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Type out the datasheet's tables and draw its plots from named runs")
+    parser.add_argument("--extracted", type=Path, required=True, help="output folder of `signoff run signoff/tidbuf.toml`")
+    parser.add_argument("--extracted-name", required=True)
+    parser.add_argument("--schematic", type=Path, required=True, help="output folder of `signoff sim --schematic` on the core's benches")
+    parser.add_argument("--schematic-name", required=True)
+    parser.add_argument("--core", type=Path, required=True, help="output folder of `signoff run signoff/tidbuf_core.toml`")
+    parser.add_argument("--core-name", required=True)
+    parser.add_argument("--out", type=Path, default=ROOT / "doc")
+    arguments = parser.parse_args()
+
+    try:
+        runs = {
+            "extracted": {"label": "A", "name": arguments.extracted_name, "values": read_values(arguments.extracted)},
+            "schematic": {"label": "B", "name": arguments.schematic_name, "values": read_values(arguments.schematic)},
+            "core": {"label": "C", "name": arguments.core_name, "values": read_values(arguments.core)},
+        }
+        print(f"datasheet: {check_extracted(arguments.extracted, 1)} core runs of [A] were extractions", file=sys.stderr)
+        print(f"datasheet: {check_extracted(arguments.schematic, 0)} core runs of [B] were schematics", file=sys.stderr)
+        specs = read_specs()
+        text = results(specs, runs, read_pending())
+
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+        pm_worst = worst(specs["pm"], [entry for entry in runs["extracted"]["values"]["pm"] if "150p" in entry[1]])
+        plot_loop(plt, arguments.extracted, pm_worst[1], arguments.out / "datasheet_loop.png")
+        plot_step(plt, arguments.extracted, arguments.out / "datasheet_step.png")
+        plot_screen(plt, arguments.extracted, arguments.out / "datasheet_screen.png")
+    except (SheetError, OSError, KeyError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        sys.exit(1)
+
+    (arguments.out / "datasheet_tables.rst").write_text(text)
+    print(f"datasheet: wrote {arguments.out / 'datasheet_tables.rst'} and three plots", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()
