@@ -87,7 +87,8 @@ it now.
      - minor
      - Three real poles cannot fit the inner loop's complex pair.
      - The model takes a complex pole pair.
-     - Pending with the model (model_ugf).
+     - model_ugf at every corner (worst 4.49%, at ss_hot, in the model
+       bench's run on commit 5a358da).
    * - S1
      - serious
      - The count starts at the first CLK edge that samples TEST high. If the
@@ -237,8 +238,8 @@ by hand and with one small loop script.
      - serious
      - A slew limit on the model's output winds up the dominant integrator.
      - The model clamps the current into its dominant integrator.
-     - seq_bench, where the tt model settles before the strobe and passes.
-       model_ugf is pending.
+     - seq_bench, where the tt model settles before the strobe and passes,
+       and model_settle_rise and model_settle_fall at every corner.
    * - P5
      - serious
      - An arm register that powers up set, with RST_N never pulsed, lets a
@@ -267,4 +268,4 @@ by hand and with one small loop script.
      - Benches share no results, so the model bench must run the transistor
        step itself.
      - The model bench runs the AC sweep and the step at each corner.
-     - Pending with the model (model_ugf).
+     - The model bench's time in the CI table of the README.

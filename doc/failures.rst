@@ -163,3 +163,32 @@ Circuit fault that no longer reached the benches
    simulated its extraction, so that patch changed nothing that ran. The
    slow part now comes from the bias cell, which stays schematic (MN1 at a
    tenth of its ratio).
+
+Model fit with a zero that ran away
+   The first fit took the model's zero as a left-half-plane frequency. Near
+   crossover the loop needs no such zero, so the fit drove it toward
+   infinity and its normal matrix became singular. The zero is now fitted as
+   a signed time constant, which passes smoothly through no zero. It lands
+   in the right half plane at every corner, from the feedthrough of Cm.
+
+Model loop gain off by 3% at one frequency in two
+   The model bench injected its sine afresh, at phase zero, when it passed
+   from settling to measuring, so a new transient fell inside the
+   correlation window. The measured unity-gain frequency was 3% high and
+   the phase margin 3 degrees high. The sine now runs on from the settling
+   period, and out and inm are sampled half a model step after each update,
+   so both belong to one step. The measured figure is within 0.2% of the
+   analytic transfer.
+
+Model input at 0 V until the first change
+   The model's input select was an `always @*` block, which Icarus does not
+   run at time 0. A testbench that set its inputs in their declarations
+   left the model's input at 0 V, and the settled level read 0 V. The
+   select is now `always_comb`.
+
+Screen bench that failed by exit code
+   The screen testbench around the model stopped with an error when a check
+   failed, so under the early-strobe fault signoff saw no figures and could
+   not count the fault as caught. The bench now always prints its failures
+   and exits 0 with a complete log, and `make test-screen` refuses a
+   failure.
