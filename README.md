@@ -69,6 +69,9 @@ corners (tt, ss_hot, ss_cold, ff_cold), the reference levels 0.15, 0.25 and
 | Comparator decision for 2 mV | at most 100 ns | 19.4 ns | ss_hot | schematic |
 | Comparator held at FAIL while TEST is low | 1 | 1 | every corner | schematic |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0 | Icarus | RTL |
+| Sequencer detailed-route violations | 0 | 0 | OpenROAD flow | routed |
+| Sequencer setup slack, 5% derate | at least 0 ns | 18.71 ns | slow corner | routed, RCX |
+| Sequencer hold slack, 5% derate | at least 0 ns | 0.200 ns | fast corner | routed, RCX |
 | Drawn core DRC errors, LVS | 0, match | 0, match | kit decks | layout |
 | Farthest N+ point from a substrate tie (LU.b) | at most 20 um | 9.70 um | core GDS | layout |
 | Places under the wide-line space | 0 | 0 | core GDS | layout |
@@ -79,6 +82,11 @@ noise of the IREF source, which the chip supplies. The stretch gain is met at
 every corner. The stretch noise of 15 uVrms is met at tt (12.8 uVrms) and the
 cold corners but missed at ss_hot, where the input pair and the load
 mirror's flicker noise dominate.
+
+The three sequencer flow figures come from `make flow` and `signoff sim
+signoff/tidbuf.toml seq_flow` on the commit that added the flow, not from
+the `signoff run` above. The hold slack at the slow corner is 0.885 ns and the
+setup slack at the fast corner 19.21 ns.
 
 The same benches also ran once at the crossings that the ranges allow beyond
 the four corners, where every figure was met. doc/crossings.rst holds that
@@ -92,8 +100,8 @@ starts with "tool:", and `make check-kit-rules` holds them in `make test`.
 
 What is not built yet stands in signoff/pending, which CI prints: the
 real-number model and its agreement row, the sequencer's bench around the
-model and its OpenROAD flow, the fault that moves a model figure, the logic
-fault, the datasheet and the 500 pF load range.
+model, the fault that moves a model figure, the logic fault, the datasheet
+and the 500 pF load range.
 
 ## Ports
 
@@ -177,6 +185,7 @@ $PDK_ROOT (default /opt/pdk).
 | KLayout 0.30 | draws the core from the kit's PCells |
 | Magic and Netgen | extraction and LVS, run by signoff |
 | Icarus Verilog | the sequencer, in its testbench and in d_cosim |
+| OpenROAD flow scripts under $FLOW_HOME, with OpenROAD and Yosys | the sequencer's place and route and its corner timing |
 | Python 3 with pytest, NumPy and the klayout module | the measurement scripts, the kit rule script and their tests |
 
 On a fresh machine, this command builds everything and runs the screen and
@@ -185,10 +194,16 @@ the 200 mV step at tt, printing PASS and the settling times:
     make screen
 
 This command runs the project's own tests (schematics against their device
-lists, the sequencer testbench, the co-simulation deck, the measurement and
-kit rule scripts, and LU.b and the wide-line spaces on the drawn core):
+lists, the sequencer testbench, the co-simulation deck, the measurement,
+flow figure and kit rule scripts, and LU.b and the wide-line spaces on the
+drawn core):
 
     make test
+
+This command takes the sequencer through the kit's OpenROAD flow on two
+cores into build/flow (about 4 minutes), and `make all` runs it too:
+
+    make flow
 
 These commands draw the core alone, and run the shortest bench of each block
 at the crossings outside CI (about 12 minutes on 7 cores):
@@ -208,6 +223,7 @@ runs `make test`.
 | spice/ | the hand-written levels above the leaves, tidbuf_core and tidbuf |
 | layout/ | the core's layout script and the kit rule script |
 | rtl/ | the sequencer and its d_cosim wrapper |
+| flow/ | the sequencer's flow configuration, constraints, run script, corner timing script and figure reader |
 | benches/ | ngspice decks, one for each bench, and the measurement scripts in benches/post/ |
 | signoff/ | the configurations of the buffer and the drawn core, the locked limits, the pending list, and the crossing corners in signoff/crossings/ |
 | tools/ | the schematic writer and the crossing table script |
@@ -226,6 +242,7 @@ about 1 s of its own.
 | Step | Wall time |
 |---|---|
 | `make clean all` (netlists, the drawn core and the sequencer build) | 8 s |
+| `make flow` from an empty build/flow, part of `make all`, on two cores | 3 min 42 s |
 | `signoff run signoff/tidbuf.toml`, with its three planted faults | 13 min 25 s |
 | `signoff run signoff/tidbuf_core.toml`, with DRC, LVS, extraction and its fault | 23 s |
 | `make test` | 41 s |
@@ -244,5 +261,6 @@ about 1 s of its own.
 | comp_offset (eleven strobes of a trip search) | two mismatch samples at one level | 84.9 s |
 | comp_resolve (four strobes and a TEST pulse) | one input level | 77.0 s |
 | seq_reset (Icarus) | one | 1.2 s |
+| seq_flow (OpenSTA on the routed sequencer) | one | 2.0 s |
 | core_loop (.ac, extracted core) | one load | 6.5 s |
 | kit_rules (GDS) | one | 3.4 s |
