@@ -1,4 +1,4 @@
-v {xschem version=3.4.6 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
@@ -7,27 +7,30 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 140 {}
-T {@symname} -70 -40 0 0 0.3 0.3 {}
-T {@name} -70 -60 0 0 0.2 0.2 {}
-L 7 -100 0 -80 0 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
-T {VDD} -75 -6 0 0 0.15 0.15 {}
-L 7 -100 20 -80 20 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout}
-T {VSS} -75 14 0 0 0.15 0.15 {}
-L 7 -100 40 -80 40 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=VIN dir=inout}
-T {VIN} -75 34 0 0 0.15 0.15 {}
-L 7 -100 60 -80 60 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=VTH dir=inout}
-T {VTH} -75 54 0 0 0.15 0.15 {}
-L 7 -100 80 -80 80 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=STROBE dir=inout}
-T {STROBE} -75 74 0 0 0.15 0.15 {}
-L 7 -100 100 -80 100 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=TEST dir=inout}
-T {TEST} -75 94 0 0 0.15 0.15 {}
-L 7 -100 120 -80 120 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=DECISION dir=inout}
-T {DECISION} -75 114 0 0 0.15 0.15 {}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -60 {}
+L 4 0 -80 0 -60 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
+T {VDD} 0 -57 0 0 0.2 0.2 {hcenter=true}
+L 4 0 60 0 80 {}
+B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
+T {VSS} 0 45 0 0 0.2 0.2 {hcenter=true}
+L 4 -100 -30 -80 -30 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=VIN dir=in}
+T {VIN} -75 -36 0 0 0.2 0.2 {}
+L 4 -100 -10 -80 -10 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=VTH dir=in}
+T {VTH} -75 -16 0 0 0.2 0.2 {}
+L 4 -100 10 -80 10 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=STROBE dir=in}
+T {STROBE} -75 4 0 0 0.2 0.2 {}
+L 4 -100 30 -80 30 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=TEST dir=in}
+T {TEST} -75 24 0 0 0.2 0.2 {}
+L 4 80 0 100 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=DECISION dir=out}
+T {DECISION} 75 -6 0 1 0.2 0.2 {}
+T {@symname} -80 65 0 0 0.2 0.2 {}
+T {@name} -80 -80 0 0 0.2 0.2 {}

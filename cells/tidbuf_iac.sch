@@ -1,24 +1,31 @@
-v {xschem version=3.4.6 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {Impedance adapting compensation} 0 -200 0 0 0.5 0.5 {}
-T {Typed out by tools/net2sch.py from cells/tidbuf_iac.net, edit that file instead} 0 -160 0 0 0.25 0.25 {}
-C {iopin.sym} 0 -80 0 0 {name=p0 lab=VSS}
-C {iopin.sym} 120 -80 0 0 {name=p1 lab=V1}
-C {iopin.sym} 240 -80 0 0 {name=p2 lab=V2}
-C {iopin.sym} 360 -80 0 0 {name=p3 lab=VOUT}
-C {sg13g2_pr/rhigh.sym} 60 80 0 0 {name=RA w=1u l=49u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 60 50 0 1 {name=l0 lab=V2}
-C {lab_pin.sym} 60 110 0 1 {name=l1 lab=RAC}
-T {Ra 70 kOhm sets the inner loop at gm2 Ra gm3 / CL} 20 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 80 0 0 {name=CA model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 480 50 0 1 {name=l2 lab=RAC}
-C {lab_pin.sym} 480 110 0 1 {name=l3 lab=VSS}
-T {Ca 2 pF, Ra-Ca doublet near 1.1 MHz} 440 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 80 0 0 {name=CM model=cap_cmim w=61u l=61u m=1 spiceprefix=X}
-C {lab_pin.sym} 900 50 0 1 {name=l4 lab=V1}
-C {lab_pin.sym} 900 110 0 1 {name=l5 lab=VOUT}
-T {Cm 5.6 pF, bottom plate on the low-impedance output} 860 130 0 0 0.2 0.2 {}
+T {Impedance adapting compensation} 60 -260 0 0 0.5 0.5 {}
+T {Cm 5.6 pF, bottom plate on
+the low-impedance output} 470 -110 0 0 0.2 0.2 {layer=8}
+T {Ra 70 kOhm sets the inner
+loop at gm2 Ra gm3 / CL} 40 120 0 0 0.2 0.2 {layer=8}
+T {Ca 2 pF, Ra-Ca doublet
+near 1.1 MHz} 630 250 0 0 0.2 0.2 {layer=8}
+N 60 -140 400 -140 {lab=V1}
+N 400 -140 400 -110 {lab=V1}
+N 400 -50 400 0 {lab=VOUT}
+N 400 0 640 0 {lab=VOUT}
+N 60 80 240 80 {lab=V2}
+N 240 80 240 110 {lab=V2}
+N 240 170 240 240 {lab=RAC}
+N 240 240 560 240 {lab=RAC}
+N 60 340 560 340 {lab=VSS}
+N 560 340 560 300 {lab=VSS}
+C {iopin.sym} 60 340 0 1 {name=p0 lab=VSS}
+C {ipin.sym} 60 -140 0 0 {name=p1 lab=V1}
+C {sg13g2_pr/cap_cmim.sym} 400 -80 0 0 {name=CM model=cap_cmim w=61u l=61u m=1 spiceprefix=X}
+C {opin.sym} 640 0 0 0 {name=p3 lab=VOUT}
+C {ipin.sym} 60 80 0 0 {name=p4 lab=V2}
+C {sg13g2_pr/rhigh.sym} 240 140 0 0 {name=RA w=1u l=49u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 560 270 0 0 {name=CA model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {lab_wire.sym} 400 240 0 0 {name=l7 lab=RAC}

@@ -1,83 +1,123 @@
-v {xschem version=3.4.6 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {Folded-cascode first stage} 0 -200 0 0 0.5 0.5 {}
-T {Typed out by tools/net2sch.py from cells/tidbuf_stage1.net, edit that file instead} 0 -160 0 0 0.25 0.25 {}
-C {iopin.sym} 0 -80 0 0 {name=p0 lab=VDD}
-C {iopin.sym} 120 -80 0 0 {name=p1 lab=VSS}
-C {iopin.sym} 240 -80 0 0 {name=p2 lab=INP}
-C {iopin.sym} 360 -80 0 0 {name=p3 lab=INM}
-C {iopin.sym} 480 -80 0 0 {name=p4 lab=V1}
-C {iopin.sym} 600 -80 0 0 {name=p5 lab=VBN}
-C {iopin.sym} 720 -80 0 0 {name=p6 lab=VBNC}
-C {iopin.sym} 840 -80 0 0 {name=p7 lab=VBP}
-C {iopin.sym} 960 -80 0 0 {name=p8 lab=VBPC}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 80 0 0 {name=MP0 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 110 0 1 {name=l0 lab=TAIL}
-C {lab_pin.sym} 40 80 0 0 {name=l1 lab=VBP}
-C {lab_pin.sym} 80 50 0 1 {name=l2 lab=VDD}
-C {lab_pin.sym} 80 80 0 1 {name=l3 lab=VDD}
-T {8 uA, 1.6 times the bias diode} 20 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 80 0 0 {name=MP1 l=2u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 110 0 1 {name=l4 lab=FOLDA}
-C {lab_pin.sym} 460 80 0 0 {name=l5 lab=INP}
-C {lab_pin.sym} 500 50 0 1 {name=l6 lab=TAIL}
-C {lab_pin.sym} 500 80 0 1 {name=l7 lab=VDD}
-T {200 um2, weak inversion for gm/Id near 22 and low flicker} 440 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 80 0 0 {name=MP2 l=2u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 110 0 1 {name=l8 lab=FOLDB}
-C {lab_pin.sym} 880 80 0 0 {name=l9 lab=INM}
-C {lab_pin.sym} 920 50 0 1 {name=l10 lab=TAIL}
-C {lab_pin.sym} 920 80 0 1 {name=l11 lab=VDD}
-T {matched to MP1, well on VDD so the body effect lifts TAIL above the fold at 0.15 V in} 860 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 80 0 0 {name=MN5 l=8u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1340 50 0 1 {name=l12 lab=FOLDA}
-C {lab_pin.sym} 1300 80 0 0 {name=l13 lab=VBN}
-C {lab_pin.sym} 1340 110 0 1 {name=l14 lab=VSS}
-C {lab_pin.sym} 1340 80 0 1 {name=l15 lab=VSS}
-T {6 uA, 144 um2 and moderate gm for low noise} 1280 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1740 80 0 0 {name=MN6 l=8u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1760 50 0 1 {name=l16 lab=FOLDB}
-C {lab_pin.sym} 1720 80 0 0 {name=l17 lab=VBN}
-C {lab_pin.sym} 1760 110 0 1 {name=l18 lab=VSS}
-C {lab_pin.sym} 1760 80 0 1 {name=l19 lab=VSS}
-T {matched to MN5} 1700 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 340 0 0 {name=MN3 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 80 310 0 1 {name=l20 lab=MIR}
-C {lab_pin.sym} 40 340 0 0 {name=l21 lab=VBNC}
-C {lab_pin.sym} 80 370 0 1 {name=l22 lab=FOLDB}
-C {lab_pin.sym} 80 340 0 1 {name=l23 lab=VSS}
-T {2 uA near weak inversion for a high fold pole} 20 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 340 0 0 {name=MN4 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 310 0 1 {name=l24 lab=V1}
-C {lab_pin.sym} 460 340 0 0 {name=l25 lab=VBNC}
-C {lab_pin.sym} 500 370 0 1 {name=l26 lab=FOLDA}
-C {lab_pin.sym} 500 340 0 1 {name=l27 lab=VSS}
-T {matched to MN3} 440 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 340 0 0 {name=MP5 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 370 0 1 {name=l28 lab=MIR}
-C {lab_pin.sym} 880 340 0 0 {name=l29 lab=VBPC}
-C {lab_pin.sym} 920 310 0 1 {name=l30 lab=PSA}
-C {lab_pin.sym} 920 340 0 1 {name=l31 lab=VDD}
-T {wide for a low saturation voltage under the small v1 headroom at ff, 125 C} 860 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 340 0 0 {name=MP6 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1340 370 0 1 {name=l32 lab=V1}
-C {lab_pin.sym} 1300 340 0 0 {name=l33 lab=VBPC}
-C {lab_pin.sym} 1340 310 0 1 {name=l34 lab=PSB}
-C {lab_pin.sym} 1340 340 0 1 {name=l35 lab=VDD}
-T {matched to MP5} 1280 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1740 340 0 0 {name=MP3 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1760 370 0 1 {name=l36 lab=PSA}
-C {lab_pin.sym} 1720 340 0 0 {name=l37 lab=MIR}
-C {lab_pin.sym} 1760 310 0 1 {name=l38 lab=VDD}
-C {lab_pin.sym} 1760 340 0 1 {name=l39 lab=VDD}
-T {small gate keeps the mirror pole far above crossover} 1700 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 600 0 0 {name=MP4 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 630 0 1 {name=l40 lab=PSB}
-C {lab_pin.sym} 40 600 0 0 {name=l41 lab=MIR}
-C {lab_pin.sym} 80 570 0 1 {name=l42 lab=VDD}
-C {lab_pin.sym} 80 600 0 1 {name=l43 lab=VDD}
-T {matched to MP3} 20 650 0 0 0.2 0.2 {}
+T {Folded-cascode first stage} 60 -520 0 0 0.5 0.5 {}
+T {8 uA, 1.6 times
+the bias diode} 580 -330 0 0 0.2 0.2 {layer=8}
+T {200 um2, weak inversion for
+gm/Id near 22 and low flicker} 100 -240 0 0 0.2 0.2 {layer=8}
+T {matched to MP1, well on VDD
+so the body effect lifts TAIL
+above the fold at 0.15 V in} 640 -170 0 0 0.2 0.2 {layer=8}
+T {small gate keeps the mirror
+pole far above crossover} 790 -330 0 0 0.2 0.2 {layer=8}
+T {wide for a low saturation
+voltage under the small v1
+headroom at ff, 125 C} 790 -220 0 0 0.2 0.2 {layer=8}
+T {2 uA near weak inversion
+for a high fold pole} 810 -70 0 0 0.2 0.2 {layer=8}
+T {matched to MN5} 860 110 0 0 0.2 0.2 {layer=8}
+T {matched to MP3} 1470 -320 0 0 0.2 0.2 {layer=8}
+T {matched to MP5} 1470 -210 0 0 0.2 0.2 {layer=8}
+T {matched to MN3} 1470 -60 0 0 0.2 0.2 {layer=8}
+T {6 uA, 144 um2 and
+moderate gm for low noise} 1470 100 0 0 0.2 0.2 {layer=8}
+T {load mirror} 1170 -360 0 0 0.3 0.3 {}
+T {cascodes} 1170 -250 0 0 0.3 0.3 {}
+T {fold sinks} 1170 160 0 0 0.3 0.3 {}
+T {tail and input pair} 300 -400 0 0 0.3 0.3 {}
+N 60 -420 1360 -420 {lab=VDD}
+N 60 300 1360 300 {lab=VSS}
+N 420 -420 420 -330 {lab=VDD}
+N 420 -300 430 -300 {lab=VDD}
+N 430 -300 430 -330 {lab=VDD}
+N 430 -330 420 -330 {lab=VDD}
+N 60 -300 380 -300 {lab=VBP}
+N 420 -270 420 -220 {lab=TAIL}
+N 360 -180 360 -220 {lab=TAIL}
+N 360 -220 540 -220 {lab=TAIL}
+N 540 -220 540 -180 {lab=TAIL}
+N 60 -150 320 -150 {lab=INP}
+N 60 -80 480 -80 {lab=INM}
+N 480 -80 480 -150 {lab=INM}
+N 480 -150 500 -150 {lab=INM}
+N 360 -150 370 -150 {lab=VDD}
+N 370 -150 370 -40 {lab=VDD}
+N 370 -40 550 -40 {lab=VDD}
+N 540 -150 550 -150 {lab=VDD}
+N 550 -40 550 -150 {lab=VDD}
+N 550 -150 550 -420 {lab=VDD}
+N 540 -120 540 20 {lab=FOLDB}
+N 540 20 1060 20 {lab=FOLDB}
+N 360 -120 360 60 {lab=FOLDA}
+N 360 60 1360 60 {lab=FOLDA}
+N 1060 -420 1060 -330 {lab=VDD}
+N 1060 -300 1050 -300 {lab=VDD}
+N 1050 -300 1050 -330 {lab=VDD}
+N 1050 -330 1060 -330 {lab=VDD}
+N 1060 -190 1050 -190 {lab=VDD}
+N 1050 -190 1050 -300 {lab=VDD}
+N 1060 -270 1060 -220 {lab=PSA}
+N 1060 -160 1060 -70 {lab=MIR}
+N 1060 -10 1060 90 {lab=FOLDB}
+N 1060 120 1050 120 {lab=VSS}
+N 1050 120 1050 150 {lab=VSS}
+N 1050 150 1060 150 {lab=VSS}
+N 1060 -40 1050 -40 {lab=VSS}
+N 1050 -40 1050 120 {lab=VSS}
+N 1060 150 1060 300 {lab=VSS}
+N 1360 -420 1360 -330 {lab=VDD}
+N 1360 -300 1370 -300 {lab=VDD}
+N 1370 -300 1370 -330 {lab=VDD}
+N 1370 -330 1360 -330 {lab=VDD}
+N 1360 -190 1370 -190 {lab=VDD}
+N 1370 -190 1370 -300 {lab=VDD}
+N 1360 -270 1360 -220 {lab=PSB}
+N 1360 -160 1360 -70 {lab=V1}
+N 1360 -10 1360 90 {lab=FOLDA}
+N 1360 120 1370 120 {lab=VSS}
+N 1370 120 1370 150 {lab=VSS}
+N 1370 150 1360 150 {lab=VSS}
+N 1360 -40 1370 -40 {lab=VSS}
+N 1370 -40 1370 120 {lab=VSS}
+N 1360 150 1360 300 {lab=VSS}
+N 1360 -115 1640 -115 {lab=V1}
+N 1100 -300 1320 -300 {lab=MIR}
+N 1140 -300 1140 -115 {lab=MIR}
+N 1140 -115 1060 -115 {lab=MIR}
+N 1100 -190 1320 -190 {lab=VBPC}
+N 1100 -40 1320 -40 {lab=VBNC}
+N 1100 120 1320 120 {lab=VBN}
+N 60 230 1200 230 {lab=VBN}
+N 1200 230 1200 120 {lab=VBN}
+C {iopin.sym} 60 -420 0 1 {name=p0 lab=VDD}
+C {iopin.sym} 60 300 0 1 {name=p1 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MP0 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {ipin.sym} 60 -300 0 0 {name=p3 lab=VBP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 -150 0 0 {name=MP1 l=2u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -150 0 0 {name=MP2 l=2u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_wire.sym} 470 -220 0 0 {name=l6 lab=TAIL}
+C {ipin.sym} 60 -150 0 0 {name=p7 lab=INP}
+C {ipin.sym} 60 -80 0 0 {name=p8 lab=INM}
+C {lab_wire.sym} 700 20 0 0 {name=l9 lab=FOLDB}
+C {lab_wire.sym} 700 60 0 0 {name=l10 lab=FOLDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -300 0 1 {name=MP3 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -190 0 1 {name=MP5 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -40 0 1 {name=MN3 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 120 0 1 {name=MN6 l=8u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 1060 -245 0 1 {name=l15 lab=PSA}
+C {lab_wire.sym} 1060 -100 0 1 {name=l16 lab=MIR}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -300 0 0 {name=MP4 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -190 0 0 {name=MP6 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -40 0 0 {name=MN4 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 120 0 0 {name=MN5 l=8u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 1360 -245 0 1 {name=l21 lab=PSB}
+C {opin.sym} 1640 -115 0 0 {name=p22 lab=V1}
+C {lab_wire.sym} 1250 -190 0 0 {name=l23 lab=VBPC}
+C {lab_wire.sym} 1250 -40 0 0 {name=l24 lab=VBNC}
+C {ipin.sym} 60 230 0 0 {name=p25 lab=VBN}
+C {ipin.sym} 60 -380 0 0 {name=p26 lab=VBPC}
+C {ipin.sym} 60 -350 0 0 {name=p27 lab=VBNC}
