@@ -159,7 +159,7 @@ Stand-in mode test
 
 Circuit fault that no longer reached the benches
    The first slow-part fault swapped the width and length of the tail MP0
-   in the stage-one device list. Once the core was drawn, every bench
+   in the stage-one cell. Once the core was drawn, every bench
    simulated its extraction, so that patch changed nothing that ran. The
    slow part now comes from the bias cell, which stays schematic (MN1 at a
    tenth of its ratio).

@@ -184,11 +184,20 @@ the 200 mV step at tt, printing PASS and the settling times:
 
     make screen
 
-This command runs the project's own tests (schematics against their device
-lists, the sequencer testbench, the co-simulation deck, the measurement and
-kit rule scripts, and LU.b and the wide-line spaces on the drawn core):
+This command runs the project's own tests (the sequencer testbench, the
+co-simulation deck, the measurement and kit rule scripts, and LU.b and the
+wide-line spaces on the drawn core):
 
     make test
+
+The leaf cells are xschem schematics in cells/, and `make netlists` writes
+their netlists to build/cells/. To open one with the kit's symbols:
+
+    xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc cells/tidbuf_comp.sch
+
+Keep the pin order of a cell's symbol when you edit it. xschem takes the
+.subckt port order from the symbol, and spice/ and the benches connect the
+cells by position.
 
 These commands draw the core alone, and run the shortest bench of each block
 at the crossings outside CI (about 12 minutes on 7 cores):
@@ -204,13 +213,13 @@ runs `make test`.
 
 | Folder | Contents |
 |---|---|
-| cells/ | leaf cells: device lists (.net, written by hand) and the xschem schematics and symbols typed out from them by tools/net2sch.py |
+| cells/ | leaf cells: the xschem schematics, which are the netlist source of every bench and of the core's LVS, and their symbols |
 | spice/ | the hand-written levels above the leaves, tidbuf_core and tidbuf |
 | layout/ | the core's layout script and the kit rule script |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | benches/ | ngspice decks, one for each bench, and the measurement scripts in benches/post/ |
 | signoff/ | the configurations of the buffer and the drawn core, the locked limits, the pending list, and the crossing corners in signoff/crossings/ |
-| tools/ | the schematic writer and the crossing table script |
+| tools/ | the crossing table script |
 | tests/ | the project's tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | the design review, the design failures, the crossing runs and the layout picture |
 
