@@ -34,13 +34,17 @@ layout/tidbuf_core.py and simulated as its Magic extraction with wiring
 capacitance. The bias, the transmission gates, the strobe buffer and the
 comparator stay schematics, with junction areas and estimated wire loads. A
 figure marked extracted ran the extracted core inside those schematics, and
-every such run printed core_extracted = 1. The real-number model does not
-exist yet.
+every such run printed core_extracted = 1. A figure marked model was
+measured from the real-number model's own run, after its parameters were
+fitted to the transistors of the same corner.
+
+This table is a summary. doc/datasheet.rst lists every row with its model,
+schematic and extracted figures, each naming its run, and its curves.
 
 The figures come from `signoff run signoff/tidbuf.toml` of 2026-12-24 on
-commit fe235fe and `signoff run signoff/tidbuf_core.toml` on commit 118b50f,
-which differs only in the comparator tie of the core loop deck. Both ended
-SIGNOFF OPEN with only the pending rows open. "Worst" is over the four
+commit 7ccae77, which ended SIGNOFF PASS with its five planted faults
+caught, and `signoff run signoff/tidbuf_core.toml` on the same commit, which
+ended SIGNOFF OPEN with only its two pending rows open. "Worst" is over the four
 corners (tt, ss_hot, ss_cold, ff_cold), the reference levels 0.15, 0.25 and
 0.35 V, and 150 and 50 pF where the row asks for them.
 
@@ -68,6 +72,10 @@ corners (tt, ss_hot, ss_cold, ff_cold), the reference levels 0.15, 0.25 and
 | Transmission-gate on-resistance at 0.35 V | at most 2 kOhm | 0.63 kOhm | ss_cold | schematic |
 | Comparator decision for 2 mV | at most 100 ns | 19.4 ns | ss_hot | schematic |
 | Comparator held at FAIL while TEST is low | 1 | 1 | every corner | schematic |
+| Model unity-gain frequency against the transistors | at most 10% | 4.49% | ss_hot | model |
+| Model unity-gain frequency and phase margin, 150 pF | 1.5 MHz, 50 deg | 2.09 MHz, 64.1 deg | ss_hot, ff_cold | model |
+| Model 1% settling, either edge | at most 4 us | 0.385 us | ss_hot | model |
+| Screen testbench around the model, failures (64 checks) | 0 | 0 | Icarus | RTL and model |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0 | Icarus | RTL |
 | Sequencer detailed-route violations | 0 | 0 | OpenROAD flow | routed |
 | Sequencer setup slack, 5% derate | at least 0 ns | 18.71 ns | slow corner | routed, RCX |
@@ -83,10 +91,10 @@ every corner. The stretch noise of 15 uVrms is met at tt (12.8 uVrms) and the
 cold corners but missed at ss_hot, where the input pair and the load
 mirror's flicker noise dominate.
 
-The three sequencer flow figures come from `make flow` and `signoff sim
-signoff/tidbuf.toml seq_flow` on the commit that added the flow, not from
-the `signoff run` above. The hold slack at the slow corner is 0.885 ns and the
-setup slack at the fast corner 19.21 ns.
+The hold slack of the sequencer at the slow corner is 0.885 ns and the setup
+slack at the fast corner 19.21 ns. The model settles faster than the
+transistors (0.385 against 0.678 us at ss_hot), because it lacks the slow
+tail of the Ra-Ca doublet, so judge settling margin on the transistors.
 
 The same benches also ran once at the crossings that the ranges allow beyond
 the four corners, where every figure was met. doc/crossings.rst holds that
@@ -99,7 +107,7 @@ this one measures the GDS. They stay on the pending list with a reason that
 starts with "tool:", and `make check-kit-rules` holds them in `make test`.
 
 What is not built yet stands in signoff/pending, which CI prints: the
-fault that moves a model figure and the 500 pF load range.
+500 pF load range.
 
 ## Ports
 
@@ -184,7 +192,8 @@ $PDK_ROOT (default /opt/pdk).
 | Magic and Netgen | extraction and LVS, run by signoff |
 | Icarus Verilog | the sequencer, in its testbench and in d_cosim |
 | OpenROAD flow scripts under $FLOW_HOME, with OpenROAD and Yosys | the sequencer's place and route and its corner timing |
-| Python 3 with pytest, NumPy and the klayout module | the measurement scripts, the kit rule script and their tests |
+| Python 3 with pytest, NumPy and the klayout module | the measurement scripts, the model fit, the kit rule script and their tests |
+| Matplotlib | the datasheet plots of tools/datasheet.py, outside CI |
 
 On a fresh machine, this command builds everything and runs the screen and
 the 200 mV step at tt, printing PASS and the settling times:
