@@ -27,8 +27,8 @@ test-seq: $(SEQ_TB_VVP)
 	set -o pipefail; $(VVP) -n $< | tee build/seq/tidbuf_seq_tb.log
 	grep -Eq '^[0-9]+ passed, 0 failed$$' build/seq/tidbuf_seq_tb.log
 
-$(SEQ_TB_VVP): tests/seq/tidbuf_seq_tb.sv $(SEQ_RTL) | build/seq
-	$(IVERILOG) $(SEQ_IVERILOG_FLAGS) -s tidbuf_seq_tb -o $@ $^
+$(SEQ_TB_VVP): tests/seq/tidbuf_seq_tb.sv tests/seq/tidbuf_seq_monitor.svh $(SEQ_RTL) | build/seq
+	$(IVERILOG) $(SEQ_IVERILOG_FLAGS) -I tests/seq -s tidbuf_seq_tb -o $@ $(filter %.sv,$^)
 
 # Run the screen testbench around the buffer model
 # The bench exits 0 with a complete log, so that signoff judges its failures;
@@ -43,8 +43,8 @@ screen-bench: $(SCREEN_TB_VVP)
 test-screen: screen-bench
 	grep -Eq '^failures = 0$$' build/seq/tidbuf_screen_tb.log
 
-$(SCREEN_TB_VVP): $(MODEL_RTL) tests/seq/tidbuf_screen_tb.sv $(SEQ_RTL) | build/seq
-	$(IVERILOG) $(SEQ_IVERILOG_FLAGS) -s tidbuf_screen_tb -o $@ $^
+$(SCREEN_TB_VVP): $(MODEL_RTL) tests/seq/tidbuf_screen_tb.sv tests/seq/tidbuf_seq_monitor.svh $(SEQ_RTL) | build/seq
+	$(IVERILOG) $(SEQ_IVERILOG_FLAGS) -I tests/seq -s tidbuf_screen_tb -o $@ $(filter %.sv,$^)
 
 # Run the co-simulation deck
 # Check the compiled sequencer first, because ngspice hangs when Icarus finds no file.
