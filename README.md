@@ -249,17 +249,20 @@ runs `make test`.
 ## CI time
 
 Measured on this 8-core machine on 2026-12-24. The configurations' times are
-from their `signoff run` in the work tree: signoff/tidbuf.toml with `-j 6` on
-commit fe235fe while another run used two cores, and signoff/tidbuf_core.toml
-with signoff's default on commit 118b50f. Each bench's time is from one
-`signoff sim -j 1 CONFIG BENCH --corner tt` on commit 118b50f, which adds
-about 1 s of its own.
+from their `signoff run` in the work tree on commit 7ccae77:
+signoff/tidbuf.toml with `-j 6` while other jobs used two to four cores, and
+signoff/tidbuf_core.toml with signoff's default. Each bench's time is from
+one `signoff sim -j 1 CONFIG BENCH --corner tt` on commit 118b50f, which adds
+about 1 s of its own, except model, seq_bench and seq_flow, which were timed
+on the commits that added them. The flow's time is from `make flow` on
+commit faa7fff.
 
 | Step | Wall time |
 |---|---|
 | `make clean all` (netlists, the drawn core and the sequencer build) | 8 s |
-| `make flow` from an empty build/flow, part of `make all`, on two cores | 3 min 42 s |
-| `signoff run signoff/tidbuf.toml`, with its three planted faults | 13 min 25 s |
+| `make flow` from an empty build/flow, part of `make all`, on two cores | 2 min 48 s |
+| `signoff run signoff/tidbuf.toml`, its rows | 12 min 48 s |
+| the same run's five planted faults | 7 min 15 s |
 | `signoff run signoff/tidbuf_core.toml`, with DRC, LVS, extraction and its fault | 23 s |
 | `make test` | 41 s |
 
@@ -278,5 +281,7 @@ about 1 s of its own.
 | comp_resolve (four strobes and a TEST pulse) | one input level | 77.0 s |
 | seq_reset (Icarus) | one | 1.2 s |
 | seq_flow (OpenSTA on the routed sequencer) | one | 2.0 s |
+| seq_bench (Icarus, sequencer and model) | one | 2.1 s |
+| model (.ac and 18 us transient, fit, two Icarus runs) | one | 46 s |
 | core_loop (.ac, extracted core) | one load | 6.5 s |
 | kit_rules (GDS) | one | 3.4 s |
