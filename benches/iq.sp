@@ -1,5 +1,5 @@
 tidbuf supply current in normal mode
-.param vref=0.25 cload=150p
+.param vref=0.25 cload=150p range=0
 .include spice/tidbuf_core.spice
 .include spice/tidbuf.spice
 
@@ -16,7 +16,11 @@ ctester vref_in 0 2p
 * tester levels and idle screen inputs
 .include benches/tester.inc
 
-xdut vdd 0 iref vref_in vtest test vth vout strobe decision tidbuf
+* load range, a static pin
+vrange range_src 0 {range * vdd}
+rrange range_src range 50
+
+xdut vdd 0 iref vref_in vtest test range vth vout strobe decision tidbuf
 cline vout 0 {cload}
 
 .control

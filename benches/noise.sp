@@ -1,5 +1,5 @@
 tidbuf input-referred noise
-.param vref=0.25 cload=150p
+.param vref=0.25 cload=150p range=0
 .include spice/tidbuf_core.spice
 
 * supply and bench reference current
@@ -16,7 +16,11 @@ ctester vref_in 0 2p
 xbias vdd 0 iref vbn vbnc vbp vbpc tidbuf_bias
 xtgate vdd 0 vref_in vtest 0 vinp tidbuf_tgate
 vtest vtest 0 0.35
-xcore vdd 0 vinp vout vout vbn vbnc vbp vbpc tidbuf_core
+* load range, a static pin
+vrange range_src 0 {range * vdd}
+rrange range_src range 50
+
+xcore vdd 0 vinp vout vout vbn vbnc vbp vbpc range tidbuf_core
 
 * loads on VOUT
 xcomp vdd 0 vout vth 0 0 decision tidbuf_comp

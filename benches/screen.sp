@@ -1,5 +1,5 @@
 tidbuf settling screen with the sequencer co-simulated
-.param vref=0.25 cload=150p
+.param vref=0.25 cload=150p range=0
 .include spice/tidbuf_core.spice
 .include spice/tidbuf.spice
 
@@ -47,7 +47,11 @@ rrst rst_src rst_n 50
 crst rst_n 0 0.1p
 
 * whole circuit
-xdut vdd 0 iref vref_in vtest test vth vout strobe decision tidbuf
+* load range, a static pin
+vrange range_src 0 {range * vdd}
+rrange range_src range 50
+
+xdut vdd 0 iref vref_in vtest test range vth vout strobe decision tidbuf
 cline vout 0 {cload}
 
 * sequencer bridges, every delay stated
