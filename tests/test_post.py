@@ -294,6 +294,27 @@ def step_output(t, rise_tau, fall_tau, rise=1e-6, fall=11e-6):
     return value
 
 
+def first_order(tau):
+    return lambda t: 0.0 if t <= 0 else 1 - math.exp(-t / tau)
+
+
+def second_order(zeta, natural=2e6):
+    rate = 2 * math.pi * natural
+    damped = rate * math.sqrt(1 - zeta ** 2)
+    ratio = zeta / math.sqrt(1 - zeta ** 2)
+    return lambda t: 0.0 if t <= 0 else 1 - math.exp(-zeta * rate * t) * (math.cos(damped * t) + ratio * math.sin(damped * t))
+
+
+def peak_pct(zeta):
+    return 100 * math.exp(-zeta * math.pi / math.sqrt(1 - zeta ** 2))
+
+
+# Answer with a unit response of each edge's own, started at each input midpoint
+def edge_output(rise_response, fall_response, rise=1e-6, fall=11e-6):
+    rise_event, fall_event = rise + STEP / 2, fall + STEP / 2
+    return lambda t: 0.15 + 0.2 * rise_response(t - rise_event) - 0.2 * fall_response(t - fall_event)
+
+
 def write_step(folder, source, output, stop=STOP):
     write_rows(folder / "settle.txt", [[t, source(t), t, output(t)] for t in times(stop)])
 
@@ -321,6 +342,33 @@ def test_unequal_edges_either_order(tmp_path, rise_tau, fall_tau):
     figures, _ = step(tmp_path)
     assert figures["rise_us"] == pytest.approx(rise_tau * 1e6 * LN100, rel=0.01)
     assert figures["fall_us"] == pytest.approx(fall_tau * 1e6 * LN100, rel=0.01)
+
+
+@pytest.mark.parametrize("rise_zeta, fall_zeta", [(0.3, 0.6), (0.6, 0.3)])
+def test_overshoot_either_order(tmp_path, rise_zeta, fall_zeta):
+    write_step(tmp_path, step_input, edge_output(second_order(rise_zeta), second_order(fall_zeta)))
+    figures, _ = step(tmp_path)
+    assert figures["overshoot_rise_pct"] == pytest.approx(peak_pct(rise_zeta), rel=0.01)
+    assert figures["overshoot_fall_pct"] == pytest.approx(peak_pct(fall_zeta), rel=0.01)
+    assert figures["overshoot_pct"] == pytest.approx(peak_pct(min(rise_zeta, fall_zeta)), rel=0.01)
+
+
+def test_no_overshoot(tmp_path):
+    write_step(tmp_path, step_input, lambda t: step_output(t, 0.3e-6, 1.5e-6))
+    figures, _ = step(tmp_path)
+    for name in ("overshoot_rise_pct", "overshoot_fall_pct", "overshoot_pct"):
+        assert 0 <= figures[name] < 0.05, name
+
+
+@pytest.mark.parametrize("ringing", ["rise", "fall"])
+def test_overshoot_on_one_edge(tmp_path, ringing):
+    responses = {"rise": first_order(0.3e-6), "fall": first_order(0.3e-6), ringing: second_order(0.5)}
+    write_step(tmp_path, step_input, edge_output(responses["rise"], responses["fall"]))
+    figures, _ = step(tmp_path)
+    quiet = "fall" if ringing == "rise" else "rise"
+    assert figures[f"overshoot_{ringing}_pct"] == pytest.approx(peak_pct(0.5), rel=0.01)
+    assert 0 <= figures[f"overshoot_{quiet}_pct"] < 0.01
+    assert figures["overshoot_pct"] == figures[f"overshoot_{ringing}_pct"]
 
 
 def test_ngspice_step(tmp_path):

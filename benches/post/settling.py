@@ -19,6 +19,9 @@ STARTUP_TOLERANCE = 0.1
 # Refuse an output step below this part of the input step, because a dead output settles at once into a tiny band.
 MIN_FOLLOW = 0.5
 
+# Drop a negative overshoot this small, which only rounding of the averages can give.
+ROUNDING = 1e-9
+
 
 def read_waveforms(name, stop):
     path = data_file(name)
@@ -103,6 +106,17 @@ def step_edges(path, time, source):
     return rise, fall, end
 
 
+# Take the excursion past the settled level as a percent of the step
+def overshoot(time, output, start, end, final, step, direction, edge):
+    points = window(time, output, start, end)
+    beyond = max(direction * (value - final) for _, value in points)
+
+    # The window holds its own averaging tail, so a clearly negative result is a bug rather than a quiet step.
+    if beyond < -ROUNDING * step:
+        raise DataError(f"{edge}: output stays {-beyond * 1e3:.4g} mV short of its own settled level")
+    return max(beyond, 0.0) / step * 100
+
+
 def measure_step(stop, name="settle.txt"):
     path, time, source, output = read_waveforms(name, stop)
 
@@ -123,7 +137,17 @@ def measure_step(stop, name="settle.txt"):
     band = BAND_FRACTION * step
     rise_time = settle(time, output, rise, fall, rise_average, high, band, "rise", True)
     fall_time = settle(time, output, fall, end, fall_average, low, band, "fall", True)
-    return {"rise_us": rise_time * 1e6, "fall_us": fall_time * 1e6}
+
+    # Measure the overshoot of both edges
+    rise_overshoot = overshoot(time, output, rise, fall, high, step, 1, "rise")
+    fall_overshoot = overshoot(time, output, fall, end, low, step, -1, "fall")
+    return {
+        "rise_us": rise_time * 1e6,
+        "fall_us": fall_time * 1e6,
+        "overshoot_rise_pct": rise_overshoot,
+        "overshoot_fall_pct": fall_overshoot,
+        "overshoot_pct": max(rise_overshoot, fall_overshoot),
+    }
 
 
 # Average the settled output less the input over both levels
