@@ -12,9 +12,9 @@ COLUMNS = 4
 FINAL_FRACTION = 0.02
 BAND_FRACTION = 0.01
 MIN_WINDOW = 1e-6
-STARTUP_REFERENCE = 0.25
+REFERENCE = 0.25
+REFERENCE_TOLERANCE = 0.1
 SUPPLY_FRACTION = 0.9
-STARTUP_TOLERANCE = 0.1
 
 # Refuse an output step below this part of the input step, because a dead output settles at once into a tiny band.
 MIN_FOLLOW = 0.5
@@ -23,10 +23,10 @@ MIN_FOLLOW = 0.5
 ROUNDING = 1e-9
 
 
-def read_waveforms(name, stop):
+def read_waveforms(name, stop, script="settling"):
     path = data_file(name)
     rows = read_rows(path, COLUMNS)
-    print(f"settling: read {len(rows)} rows from {path}", file=sys.stderr)
+    print(f"{script}: read {len(rows)} rows from {path}", file=sys.stderr)
     for number, row in enumerate(rows, start=1):
         if row[0] != row[2]:
             raise DataError(f"{path} line {number} has two different times")
@@ -90,16 +90,22 @@ def check_window(edge, start, end):
         raise DataError(f"{edge}: only {(end - start) * 1e6:.3g} us of run after the event")
 
 
-def step_edges(path, time, source):
-    middle = (min(source) + max(source)) / 2
-    edges = crossings(time, source, middle)
+# Find exactly one rise then one fall through a level
+def edge_pair(path, signal, time, values, level):
+    edges = crossings(time, values, level)
     rises = [at for at, up in edges if up]
     falls = [at for at, up in edges if not up]
     if not rises or not falls:
-        raise DataError(f"{path} v(vin) lacks its {'rising' if not rises else 'falling'} edge")
+        raise DataError(f"{path} {signal} lacks its {'rising' if not rises else 'falling'} edge")
     if len(edges) != 2 or rises[0] > falls[0]:
-        raise DataError(f"{path} v(vin) has {len(rises)} rising and {len(falls)} falling edges, expected one rise then one fall")
-    rise, fall, end = rises[0], falls[0], time[-1]
+        raise DataError(f"{path} {signal} has {len(rises)} rising and {len(falls)} falling edges, expected one rise then one fall")
+    return rises[0], falls[0]
+
+
+def step_edges(path, time, source):
+    middle = (min(source) + max(source)) / 2
+    rise, fall = edge_pair(path, "v(vin)", time, source, middle)
+    end = time[-1]
     check_window("rise", rise, fall)
     check_window("fall", fall, end)
     print(f"settling: edges at {rise * 1e6:.4g} us and {fall * 1e6:.4g} us", file=sys.stderr)
@@ -176,9 +182,9 @@ def measure_startup(stop):
 
     # Check that the output starts up at all
     final = average(time, output, average_start, end)
-    band = BAND_FRACTION * STARTUP_REFERENCE
-    if abs(final - STARTUP_REFERENCE) > STARTUP_TOLERANCE * STARTUP_REFERENCE:
-        raise DataError(f"{path} v(vout) ends at {final:.4g} V, far from {STARTUP_REFERENCE} V")
+    band = BAND_FRACTION * REFERENCE
+    if abs(final - REFERENCE) > REFERENCE_TOLERANCE * REFERENCE:
+        raise DataError(f"{path} v(vout) ends at {final:.4g} V, far from {REFERENCE} V")
     if all(abs(value - final) <= band for value in output):
         raise DataError(f"{path} v(vout) never leaves the band, so the run shows no start-up")
 
