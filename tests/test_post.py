@@ -533,6 +533,157 @@ def test_missing_startup_file_fails(tmp_path):
     startup_fails(tmp_path, "missing")
 
 
+# Range change helpers
+
+RANGE_STOP = 35e-6
+
+
+def range_control(t, rise=15e-6, fall=25e-6):
+    return ramp(t, rise, 0.0, 1.2) - ramp(t, fall, 0.0, 1.2)
+
+
+# Answer with the supply ramp, the settled level and a decaying kick after each RANGE midpoint
+def range_output(rise_kick, rise_tau, fall_kick, fall_tau, rise=15e-6, fall=25e-6):
+    def output(t):
+        value = 0.25 * min(t / 1e-6, 1.0)
+        for start, kick, tau in ((rise, rise_kick, rise_tau), (fall, fall_kick, fall_tau)):
+            if t > start + STEP / 2:
+                value += kick * math.exp(-(t - start - STEP / 2) / tau)
+        return value
+    return output
+
+
+def recovery_us(kick, tau):
+    return tau * 1e6 * math.log(abs(kick) / 1e-3)
+
+
+def write_range(folder, control, output, stop=RANGE_STOP):
+    write_rows(folder / "range.txt", [[t, control(t), t, output(t)] for t in times(stop)])
+
+
+def range_step(folder):
+    return passing("rangestep.py", ["--stop", str(RANGE_STOP)], folder)
+
+
+def range_fails(folder, words):
+    failing("rangestep.py", ["--stop", str(RANGE_STOP)], folder, words)
+
+
+# Range change known answers
+
+@pytest.mark.parametrize("rise_kick, rise_tau, fall_kick, fall_tau", [
+    (4e-3, 1e-6, -8e-3, 0.5e-6),
+    (-8e-3, 0.5e-6, 4e-3, 1e-6),
+], ids=["worst_glitch_on_fall", "worst_glitch_on_rise"])
+def test_range_glitch_either_order(tmp_path, rise_kick, rise_tau, fall_kick, fall_tau):
+    write_range(tmp_path, range_control, range_output(rise_kick, rise_tau, fall_kick, fall_tau))
+    figures, messages = range_step(tmp_path)
+    assert figures["glitch_rise_mv"] == pytest.approx(abs(rise_kick) * 1e3, rel=0.01)
+    assert figures["glitch_fall_mv"] == pytest.approx(abs(fall_kick) * 1e3, rel=0.01)
+    assert figures["recover_rise_us"] == pytest.approx(recovery_us(rise_kick, rise_tau), rel=0.01)
+    assert figures["recover_fall_us"] == pytest.approx(recovery_us(fall_kick, fall_tau), rel=0.01)
+    assert figures["glitch_mv"] == pytest.approx(8, rel=0.01)
+    assert figures["recover_us"] == pytest.approx(recovery_us(4e-3, 1e-6), rel=0.01)
+    assert "edges at 15 us and 25 us" in messages
+
+
+def test_range_inside_band(tmp_path):
+    write_range(tmp_path, range_control, range_output(0.6e-3, 1e-6, -0.3e-3, 1e-6))
+    figures, _ = range_step(tmp_path)
+    assert figures["glitch_rise_mv"] == pytest.approx(0.6, rel=0.01)
+    assert figures["glitch_fall_mv"] == pytest.approx(0.3, rel=0.01)
+    assert figures["recover_rise_us"] == 0
+    assert figures["recover_fall_us"] == 0
+    assert figures["recover_us"] == 0
+
+
+def test_range_edges_at_half_level(tmp_path):
+    def control(t):
+        return 1.2 * (min(max((t - 15e-6) / 0.4e-6, 0.0), 1.0) - min(max((t - 25e-6) / 0.4e-6, 0.0), 1.0))
+    write_range(tmp_path, control, range_output(0.0, 1e-6, 0.0, 1e-6))
+    figures, messages = range_step(tmp_path)
+    assert "edges at 15.2 us and 25.2 us" in messages
+    assert figures["glitch_mv"] < 1e-6
+
+
+# Range change refusals
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_range_never_recovers_fails(tmp_path, edge):
+    kicks = {"rise": (0.0, 1e-6), "fall": (0.0, 1e-6), edge: (3e-3, 1.0)}
+    write_range(tmp_path, range_control, range_output(*kicks["rise"], *kicks["fall"]))
+    range_fails(tmp_path, f"{edge}: output never enters the 1 mV band")
+
+
+def test_range_dead_output_fails(tmp_path):
+    write_range(tmp_path, range_control, lambda t: 0.0)
+    range_fails(tmp_path, "far from 0.25 V")
+
+
+RANGE_EDGES = {
+    "flat": (lambda t: 0.0, "never rises above 0 V"),
+    "no_fall": (lambda t: ramp(t, 15e-6, 0.0, 1.2), "lacks its falling edge"),
+    "no_rise": (lambda t: 1.2 - ramp(t, 25e-6, 0.0, 1.2), "lacks its rising edge"),
+    "fall_first": (lambda t: 1.2 - range_control(t), "expected one rise then one fall"),
+    "extra_edge": (lambda t: range_control(t) + ramp(t, 30e-6, 0.0, 1.2), "expected one rise then one fall"),
+}
+
+
+@pytest.mark.parametrize("case", RANGE_EDGES)
+def test_range_edges_fail(tmp_path, case):
+    control, words = RANGE_EDGES[case]
+    write_range(tmp_path, control, range_output(4e-3, 1e-6, -4e-3, 1e-6))
+    range_fails(tmp_path, words)
+
+
+@pytest.mark.parametrize("rise, fall, words", [
+    (1.5e-6, 25e-6, "rise: only 1.5 us of run before the edge"),
+    (15e-6, 18e-6, "rise: only 2.9 us of run after the edge"),
+    (15e-6, 31e-6, "fall: only 4 us of run after the edge"),
+])
+def test_range_short_window_fails(tmp_path, rise, fall, words):
+    write_range(tmp_path, lambda t: range_control(t, rise, fall), range_output(4e-3, 0.2e-6, -4e-3, 0.2e-6, rise, fall))
+    range_fails(tmp_path, words)
+
+
+def range_text(tmp_path):
+    write_range(tmp_path, range_control, range_output(4e-3, 1e-6, -8e-3, 0.5e-6))
+    return (tmp_path / "range.txt").read_text()
+
+
+RANGE_DAMAGE = {
+    "empty": (lambda text: "", "too few"),
+    "single_scale": (lambda text: "".join(" ".join(line.split()[:2] + line.split()[3:]) + "\n" for line in text.splitlines()), "columns"),
+    "garbled": (lambda text: garble_step(text, 3, "0.2-5"), "not numeric"),
+    "nan": (lambda text: garble_step(text, 1, "nan"), "non-finite"),
+    "times_differ": (lambda text: garble_step(text, 2, "1.0e-5"), "two different times"),
+    "cut_mid_line": (lambda text: text[:-30], "middle of a line"),
+    "cut_at_row": (lambda text: "".join(text.splitlines(keepends=True)[:16000]), "short of the stop"),
+}
+
+
+@pytest.mark.parametrize("damage", RANGE_DAMAGE)
+def test_damaged_range_file_fails(tmp_path, damage):
+    change, words = RANGE_DAMAGE[damage]
+    (tmp_path / "range.txt").write_text(change(range_text(tmp_path)))
+    range_fails(tmp_path, words)
+
+
+def test_range_run_short_of_stop_fails(tmp_path):
+    write_range(tmp_path, range_control, range_output(4e-3, 1e-6, -8e-3, 0.5e-6), stop=31e-6)
+    range_fails(tmp_path, "short of the stop")
+
+
+def test_missing_range_file_fails(tmp_path):
+    range_fails(tmp_path, "missing")
+
+
+def test_range_without_stop_fails(tmp_path):
+    range_text(tmp_path)
+    done, figures = run("rangestep.py", [], tmp_path)
+    assert done.returncode != 0 and not figures
+
+
 # Netlist report
 
 RUN_DECK = "* run at tt\n.param vdd=1.2\n.include cells.spice\nxcore vdd 0 a b c d e f g tidbuf_core\n.end\n"
