@@ -93,11 +93,12 @@ let pass_above = pass_above_v gt half
 let done_both = (done_below_v gt half) and (done_above_v gt half)
 let kick_mv = 1000 * max(abs(vth_low - vth_before), abs(vth_high - vth_before))
 let error_mv = 1000 * (vout_strobe - settled)
+let margin_mv = 1000 * (vout_strobe - vth_before)
 let start_mv = 1000 * (vout_start - low_level)
 let started = abs(start_mv) lt 2
 let strobe_us = (strobe_first - test_first) * 1e6
 let ok = pass_below and (not pass_above) and done_both and started
-print settled pass_below pass_above done_both kick_mv error_mv start_mv strobe_us ok
+print settled pass_below pass_above done_both kick_mv error_mv margin_mv start_mv strobe_us ok
 if ok
   echo "screen: PASS latched 10 mV below the settled level, and not 10 mV above"
 else

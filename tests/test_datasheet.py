@@ -59,7 +59,7 @@ def test_values_garbled(tmp_path):
 def test_every_row_is_listed():
     specs = datasheet.read_specs()
     listed = set(datasheet.STRETCH.values())
-    for _, views in datasheet.AMPLIFIER + datasheet.SCREEN:
+    for _, views in datasheet.AMPLIFIER + datasheet.HIGH + datasheet.SCREEN:
         listed.update(row for rows in views.values() for row in rows)
     listed.update(row for _, row in datasheet.LOGIC + datasheet.LAYOUT)
     assert set(specs) <= listed, sorted(set(specs) - listed)
@@ -75,3 +75,41 @@ def test_core_runs_must_say_which_core(tmp_path):
     (log / "post.log").write_text("gain_db = 100\n")
     with pytest.raises(datasheet.SheetError, match="says which core"):
         datasheet.check_extracted(tmp_path, 1)
+
+
+# Step plot levels
+
+def step_record(rise_level=0.35, fall_level=0.15):
+    import math
+    time = [k * 10e-9 for k in range(1801)]
+    source = [0.35 if 2e-6 <= t < 10e-6 else 0.15 for t in time]
+    output = []
+    for t in time:
+        if t < 2e-6:
+            output.append(0.15)
+        elif t < 10e-6:
+            output.append(rise_level - 0.2 * math.exp(-(t - 2e-6) / 0.2e-6))
+        else:
+            output.append(fall_level + 0.2 * math.exp(-(t - 10e-6) / 0.3e-6))
+    return time, source, output
+
+
+def test_edge_levels_of_a_known_step():
+    rise, fall, high, low = datasheet.edge_levels(*step_record(0.352, 0.149))
+    assert rise == pytest.approx(2e-6, abs=20e-9)
+    assert fall == pytest.approx(10e-6, abs=20e-9)
+    assert high == pytest.approx(0.352, abs=1e-4)
+    assert low == pytest.approx(0.149, abs=1e-4)
+
+
+@pytest.mark.parametrize("damage", ["flat", "falls first", "extra edge"])
+def test_edge_levels_refuse_a_bad_input(damage):
+    time, source, output = step_record()
+    if damage == "flat":
+        source = [0.25] * len(source)
+    elif damage == "falls first":
+        source = [0.5 - value for value in source]
+    else:
+        source = [0.35 if 14e-6 <= t < 15e-6 else value for t, value in zip(time, source)]
+    with pytest.raises(datasheet.SheetError, match="rise once"):
+        datasheet.edge_levels(time, source, output)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGURATIONS = ["signoff/tidbuf.limits.toml", "signoff/tidbuf.toml", "signoff/tidbuf_core.limits.toml", "signoff/tidbuf_core.toml"]
-CORE_BENCHES = ["loop", "noise", "settle", "startup", "offset", "iq", "screen", "model"]
+CORE_BENCHES = ["loop", "noise", "settle", "startup", "offset", "iq", "screen", "range", "model"]
 
 # Datasheet line, then the rows of each view: model, schematic, extracted
 # A view's rows are read from its run: "model" and "extracted" from the run of
@@ -32,16 +32,35 @@ AMPLIFIER = [
     ("1% settling, falling step, 150 pF", {"model": ["model_settle_fall"], "schematic": ["settle_fall"], "extracted": ["settle_fall"]}),
     ("1% settling, rising step, 50 pF", {"schematic": ["settle_rise_50p"], "extracted": ["settle_rise_50p"]}),
     ("1% settling, falling step, 50 pF", {"schematic": ["settle_fall_50p"], "extracted": ["settle_fall_50p"]}),
+    ("Overshoot, rising step, 150 and 50 pF", {"schematic": ["overshoot_rise"], "extracted": ["overshoot_rise"]}),
+    ("Overshoot, falling step, 150 and 50 pF", {"schematic": ["overshoot_fall"], "extracted": ["overshoot_fall"]}),
     ("Start-up after the supply", {"schematic": ["startup"], "extracted": ["startup"]}),
     ("Input offset, 3 sigma of 30 samples", {"schematic": ["offset"], "extracted": ["offset"]}),
     ("Supply current, IREF excluded", {"schematic": ["supply"], "extracted": ["supply"]}),
     ("Model UGF against the transistors", {"model": ["model_ugf"]}),
 ]
 
+# High load range, RANGE high
+HIGH = [
+    ("DC open-loop gain, 0.15 to 0.35 V", {"schematic": ["gain_high"], "extracted": ["gain_high"]}),
+    ("Unity-gain frequency, 500 pF", {"schematic": ["ugf_high"], "extracted": ["ugf_high"]}),
+    ("Phase margin, 150 and 500 pF", {"schematic": ["pm_high"], "extracted": ["pm_high"]}),
+    ("Gain margin, 150 and 500 pF", {"schematic": ["gain_margin_high"], "extracted": ["gain_margin_high"]}),
+    ("Input-referred noise, 10 Hz to 100 kHz", {"schematic": ["noise_high"], "extracted": ["noise_high"]}),
+    ("1% settling, rising step, 500 pF", {"schematic": ["settle_rise_high"], "extracted": ["settle_rise_high"]}),
+    ("1% settling, falling step, 500 pF", {"schematic": ["settle_fall_high"], "extracted": ["settle_fall_high"]}),
+    ("Overshoot, worse edge, 500 pF", {"schematic": ["overshoot_high"], "extracted": ["overshoot_high"]}),
+    ("Start-up after the supply, 500 pF", {"schematic": ["startup_high"], "extracted": ["startup_high"]}),
+    ("Supply current, IREF excluded", {"schematic": ["supply_high"], "extracted": ["supply_high"]}),
+    ("Move of VOUT when RANGE changes", {"schematic": ["range_glitch"], "extracted": ["range_glitch"]}),
+    ("Back within 1 mV after RANGE changes", {"schematic": ["range_recover"], "extracted": ["range_recover"]}),
+]
+
 SCREEN = [
     ("Screen at typical, PASS below and not above", {"schematic": ["screen_tt"], "extracted": ["screen_tt"]}),
     ("Screen at every corner", {"schematic": ["screen"], "extracted": ["screen"]}),
     ("Strobe after TEST rises", {"schematic": ["screen_strobe"], "extracted": ["screen_strobe"]}),
+    ("Margin at the strobe, VOUT less VTH", {"schematic": ["screen_margin"], "extracted": ["screen_margin"]}),
     ("Kick on VTH in the whole circuit", {"schematic": ["screen_kick"], "extracted": ["screen_kick"]}),
     ("Comparator offset at 0.25 V, 3 sigma", {"block": ["comp_offset"]}),
     ("Comparator offset at 0.35 V, 3 sigma", {"block": ["comp_offset_high"]}),
@@ -187,7 +206,12 @@ def table(headers, lines):
 
 def results(specs, runs, pending):
     listed = set(STRETCH.values())
-    amplifier, screen, logic, layout = [], [], [], []
+    amplifier, high, screen, logic, layout = [], [], [], [], []
+    for label, views in HIGH:
+        listed.update(row for names in views.values() for row in names)
+        high.append([label, limit_text(specs[views["extracted"][0]]),
+                     cell(specs, runs, pending, "schematic", views["schematic"]),
+                     cell(specs, runs, pending, "extracted", views["extracted"])])
     for label, views in AMPLIFIER + SCREEN:
         rows = next(iter(views.values()))
         listed.update(row for names in views.values() for row in names)
@@ -237,6 +261,13 @@ def results(specs, runs, pending):
         "",
         table(["Figure", "Limit", "Model", "Schematic", "Extracted"], amplifier),
         "",
+        "High load range",
+        "---------------",
+        "",
+        "Every figure below ran with RANGE high.",
+        "",
+        table(["Figure", "Limit", "Schematic", "Extracted"], high),
+        "",
         "Screen",
         "------",
         "",
@@ -276,10 +307,12 @@ def folder_of(where):
 def plot_loop(plt, run, worst_where, out):
     import numpy as np
     figure, (gain_axis, phase_axis) = plt.subplots(2, 1, sharex=True, figsize=(5.5, 4.2))
-    for where, style in (("tt cload=150p vref=0.25", "-"), (worst_where, "--")):
+    curves = (("tt cload=150p vref=0.25", "-"), (worst_where, "--"), ("tt cload=500p range=1 vref=0.25", "-."))
+    for where, style in curves:
         frequency, real, imaginary = read_columns(run / "spec" / "loop" / folder_of(where) / "loop.txt", 3)
         values = np.array(real) + 1j * np.array(imaginary)
-        gain_axis.semilogx(frequency, 20 * np.log10(np.abs(values)), style, label=where)
+        label = where.replace("range=1", "RANGE high")
+        gain_axis.semilogx(frequency, 20 * np.log10(np.abs(values)), style, label=label)
         phase_axis.semilogx(frequency, np.degrees(np.unwrap(np.angle(values))), style)
     gain_axis.axhline(0, color="grey", linewidth=0.5)
     phase_axis.axhline(-180, color="grey", linewidth=0.5)
@@ -293,17 +326,40 @@ def plot_loop(plt, run, worst_where, out):
     plt.close(figure)
 
 
-def plot_step(plt, run, out):
-    figure, axis = plt.subplots(figsize=(5.5, 3.2))
-    for folder, label in (("tt", "150 pF"), ("tt_cload_50p", "50 pF")):
-        time, source, _, output = read_columns(run / "spec" / "settle" / folder / "settle.txt", 4)
-        axis.plot([t * 1e6 for t in time], output, label=f"VOUT, {label}")
-    time, source, _, output = read_columns(run / "spec" / "model" / "tt" / "model_step.txt", 4)
-    axis.plot([t * 1e6 for t in time], output, ":", label="VOUT, model, 150 pF")
-    axis.plot([t * 1e6 for t in time], source, color="grey", linewidth=0.6, label="VREF_IN")
-    axis.set_xlabel("Time (us)")
-    axis.set_ylabel("Voltage (V)")
-    axis.legend(fontsize=7)
+# Settled level of each edge, from the last 2% of its window as the measurement takes it
+def edge_levels(time, source, output):
+    import numpy as np
+    time, source, output = np.array(time), np.array(source), np.array(output)
+    middle = (source.min() + source.max()) / 2
+    changes = np.flatnonzero(np.diff((source > middle).astype(int)))
+    if source.max() - source.min() <= 0 or len(changes) != 2 or source[changes[0] + 1] < middle:
+        raise SheetError("the input does not rise once and then fall once")
+    rise, fall, end = time[changes[0] + 1], time[changes[1] + 1], time[-1]
+    high = output[(time >= fall - 0.02 * (fall - rise)) & (time < fall)].mean()
+    low = output[time >= end - 0.02 * (end - fall)].mean()
+    return rise, fall, high, low
+
+
+def plot_step(plt, run, out, span=2.5e-6):
+    import numpy as np
+    traces = (("settle", "tt", "150 pF"), ("settle", "tt_cload_50p", "50 pF"),
+              ("settle", "tt_cload_500p_range_1", "500 pF, RANGE high"), ("model", "tt", "model, 150 pF"))
+    figure, axes = plt.subplots(1, 2, sharey=False, figsize=(6.5, 3.2))
+    for bench, folder, label in traces:
+        name = "model_step.txt" if bench == "model" else "settle.txt"
+        time, source, _, output = (np.array(column) for column in read_columns(run / "spec" / bench / folder / name, 4))
+        rise, fall, high, low = edge_levels(time, source, output)
+        style = ":" if bench == "model" else "-"
+        for axis, edge, level in ((axes[0], rise, high), (axes[1], fall, low)):
+            shown = (time >= edge - 0.2e-6) & (time <= edge + span)
+            axis.plot((time[shown] - edge) * 1e6, 100 * (output[shown] - level) / (high - low), style, label=label)
+    for axis, title in zip(axes, ("Rising edge", "Falling edge")):
+        axis.axhspan(-1, 1, color="grey", alpha=0.2, linewidth=0)
+        axis.set_ylim(-6, 6)
+        axis.set_title(title, fontsize=8)
+        axis.set_xlabel("Time after the input edge (us)")
+    axes[0].set_ylabel("VOUT less its settled level (% of step)")
+    axes[0].legend(fontsize=6)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
     plt.close(figure)
