@@ -8,12 +8,12 @@ V {}
 S {}
 E {}
 L 4 -80 -40 80 -40 {}
-L 4 80 -40 80 40 {}
-L 4 80 40 -80 40 {}
-L 4 -80 40 -80 -40 {}
-L 4 0 40 0 60 {}
-B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
-T {VSS} 0 25 0 0 0.2 0.2 {hcenter=true}
+L 4 80 -40 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -40 {}
+L 4 0 60 0 80 {}
+B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
+T {VSS} 0 45 0 0 0.2 0.2 {hcenter=true}
 L 4 -100 -10 -80 -10 {}
 B 5 -102.5 -12.5 -97.5 -7.5 {name=V1 dir=in}
 T {V1} -75 -16 0 0 0.2 0.2 {}
@@ -23,5 +23,14 @@ T {V2} -75 4 0 0 0.2 0.2 {}
 L 4 80 0 100 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=VOUT dir=out}
 T {VOUT} 75 -6 0 1 0.2 0.2 {}
-T {@symname} -80 45 0 0 0.2 0.2 {}
+L 4 -100 30 -80 30 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=RAC dir=inout}
+T {RAC} -75 24 0 0 0.2 0.2 {}
+L 4 80 20 100 20 {}
+B 5 97.5 17.5 102.5 22.5 {name=CM2 dir=inout}
+T {CM2} 75 14 0 1 0.2 0.2 {}
+L 4 80 40 100 40 {}
+B 5 97.5 37.5 102.5 42.5 {name=CA2 dir=inout}
+T {CA2} 75 34 0 1 0.2 0.2 {}
+T {@symname} -80 65 0 0 0.2 0.2 {}
 T {@name} -80 -60 0 0 0.2 0.2 {}

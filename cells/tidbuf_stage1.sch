@@ -12,19 +12,23 @@ gm/Id near 22 and low flicker} 100 -240 0 0 0.2 0.2 {layer=8}
 T {matched to MP1, well on VDD
 so the body effect lifts TAIL
 above the fold at 0.15 V in} 640 -170 0 0 0.2 0.2 {layer=8}
-T {small gate keeps the mirror
-pole far above crossover} 790 -330 0 0 0.2 0.2 {layer=8}
-T {wide for a low saturation
-voltage under the small v1
-headroom at ff, 125 C} 790 -220 0 0 0.2 0.2 {layer=8}
-T {2 uA near weak inversion
-for a high fold pole} 810 -70 0 0 0.2 0.2 {layer=8}
+T {6 uA, L of 3 um cuts the gm and
+flicker noise the larger current
+adds, pole well above crossover} 790 -340 0 0 0.2 0.2 {layer=8}
+T {6 uA at the former density, wide
+for a low saturation voltage under
+the small v1 headroom at ff, 125 C} 790 -230 0 0 0.2 0.2 {layer=8}
+T {6 uA at the density of the
+former 2 uA cascodes, keeps the
+fold node level and the fold pole} 810 -80 0 0 0.2 0.2 {layer=8}
 T {matched to MN5} 860 110 0 0 0.2 0.2 {layer=8}
 T {matched to MP3} 1470 -320 0 0 0.2 0.2 {layer=8}
 T {matched to MP5} 1470 -210 0 0 0.2 0.2 {layer=8}
 T {matched to MN3} 1470 -60 0 0 0.2 0.2 {layer=8}
-T {6 uA, 144 um2 and
-moderate gm for low noise} 1470 100 0 0 0.2 0.2 {layer=8}
+T {10 uA, 1.25 times the 8 uA tail, so a
+slewing pair cannot cut off a cascode,
+240 um2 at the bias diode's density
+so the vbnc replica still tracks} 1470 90 0 0 0.2 0.2 {layer=8}
 T {load mirror} 1170 -360 0 0 0.3 0.3 {}
 T {cascodes} 1170 -250 0 0 0.3 0.3 {}
 T {fold sinks} 1170 160 0 0 0.3 0.3 {}
@@ -104,16 +108,16 @@ C {ipin.sym} 60 -150 0 0 {name=p7 lab=INP}
 C {ipin.sym} 60 -80 0 0 {name=p8 lab=INM}
 C {lab_wire.sym} 700 20 0 0 {name=l9 lab=FOLDB}
 C {lab_wire.sym} 700 60 0 0 {name=l10 lab=FOLDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -300 0 1 {name=MP3 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -190 0 1 {name=MP5 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -40 0 1 {name=MN3 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 120 0 1 {name=MN6 l=8u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -300 0 1 {name=MP3 l=3u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -190 0 1 {name=MP5 l=1u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -40 0 1 {name=MN3 l=1u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 120 0 1 {name=MN6 l=8u w=30u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 1060 -245 0 1 {name=l15 lab=PSA}
 C {lab_wire.sym} 1060 -100 0 1 {name=l16 lab=MIR}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -300 0 0 {name=MP4 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -190 0 0 {name=MP6 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -40 0 0 {name=MN4 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 120 0 0 {name=MN5 l=8u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -300 0 0 {name=MP4 l=3u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -190 0 0 {name=MP6 l=1u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -40 0 0 {name=MN4 l=1u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 120 0 0 {name=MN5 l=8u w=30u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 1360 -245 0 1 {name=l21 lab=PSB}
 C {opin.sym} 1640 -115 0 0 {name=p22 lab=V1}
 C {lab_wire.sym} 1250 -190 0 0 {name=l23 lab=VBPC}

@@ -7,16 +7,16 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -30 80 -30 {}
-L 4 80 -30 80 30 {}
-L 4 80 30 -80 30 {}
-L 4 -80 30 -80 -30 {}
-L 4 0 -50 0 -30 {}
-B 5 -2.5 -52.5 2.5 -47.5 {name=VDD dir=inout}
-T {VDD} 0 -27 0 0 0.2 0.2 {hcenter=true}
-L 4 0 30 0 50 {}
-B 5 -2.5 47.5 2.5 52.5 {name=VSS dir=inout}
-T {VSS} 0 15 0 0 0.2 0.2 {hcenter=true}
+L 4 -80 -40 80 -40 {}
+L 4 80 -40 80 50 {}
+L 4 80 50 -80 50 {}
+L 4 -80 50 -80 -40 {}
+L 4 0 -60 0 -40 {}
+B 5 -2.5 -62.5 2.5 -57.5 {name=VDD dir=inout}
+T {VDD} 0 -37 0 0 0.2 0.2 {hcenter=true}
+L 4 0 50 0 70 {}
+B 5 -2.5 67.5 2.5 72.5 {name=VSS dir=inout}
+T {VSS} 0 35 0 0 0.2 0.2 {hcenter=true}
 L 4 -100 -10 -80 -10 {}
 B 5 -102.5 -12.5 -97.5 -7.5 {name=V1 dir=in}
 T {V1} -75 -16 0 0 0.2 0.2 {}
@@ -26,5 +26,8 @@ T {V2} -75 4 0 0 0.2 0.2 {}
 L 4 80 0 100 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=VOUT dir=out}
 T {VOUT} 75 -6 0 1 0.2 0.2 {}
-T {@symname} -80 35 0 0 0.2 0.2 {}
-T {@name} -80 -50 0 0 0.2 0.2 {}
+L 4 -100 30 -80 30 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=VBP dir=in}
+T {VBP} -75 24 0 0 0.2 0.2 {}
+T {@symname} -80 55 0 0 0.2 0.2 {}
+T {@name} -80 -60 0 0 0.2 0.2 {}

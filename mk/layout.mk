@@ -2,7 +2,7 @@
 
 KLAYOUT ?= klayout
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-CORE_LEAVES := tidbuf_stage1 tidbuf_stage2 tidbuf_stage3 tidbuf_iac
+CORE_LEAVES := tidbuf_stage1 tidbuf_stage2 tidbuf_stage3 tidbuf_iac tidbuf_range
 
 .PHONY: layout
 
