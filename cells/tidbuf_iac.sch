@@ -12,10 +12,11 @@ loop at gm2 Ra gm3 / CL} 40 120 0 0 0.2 0.2 {layer=8}
 T {Ca 2 pF, Ra-Ca doublet
 near 1.1 MHz} 630 250 0 0 0.2 0.2 {layer=8}
 T {high range, switched in by tidbuf_range} 780 -300 0 0 0.3 0.3 {}
-T {Cm2 14 pF, bottom plate on VOUT like
-Cm; joins Cm in the high range (19.6 pF),
-so the gain-bandwidth falls about 3.5
-times for loads up to 500 pF} 920 -210 0 0 0.2 0.2 {layer=8}
+T {Cm2 14 pF as four 48.3 um units, because
+one MIM may not exceed 5625 um2; bottom
+plate on VOUT like Cm; joins Cm in the high
+range (19.6 pF), so the gain-bandwidth falls
+about 3.5 times for loads up to 500 pF} 920 -210 0 0 0.2 0.2 {layer=8}
 T {Ca2 5 pF, raises Ca 3.5 times in the
 high range, which keeps the Ra-Ca zero
 near 0.35 MHz well below the slower
@@ -51,7 +52,7 @@ C {sg13g2_pr/rhigh.sym} 240 140 0 0 {name=RA w=1u l=49u model=rhigh body=VSS spi
 C {sg13g2_pr/cap_cmim.sym} 560 270 0 0 {name=CA model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_wire.sym} 400 240 0 0 {name=l7 lab=RAC}
 C {iopin.sym} 60 240 0 1 {name=p8 lab=RAC}
-C {sg13g2_pr/cap_cmim.sym} 800 -180 0 0 {name=CM2 model=cap_cmim w=96.6u l=96.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 -180 0 0 {name=CM2 model=cap_cmim w=48.3u l=48.3u m=4 spiceprefix=X}
 C {iopin.sym} 1100 -240 0 0 {name=p10 lab=CM2}
 C {sg13g2_pr/cap_cmim.sym} 1000 120 0 0 {name=CA2 model=cap_cmim w=57.8u l=57.8u m=1 spiceprefix=X}
 C {iopin.sym} 1100 60 0 0 {name=p12 lab=CA2}

@@ -14,7 +14,7 @@ test: test-crossings
 # Run the shortest bench of each block at every crossing
 crossings: all
 	signoff sim -j $(CROSSINGS_JOBS) --out build/crossings/blocks $(CROSSINGS_CONFIG) \
-	  loop startup tgate_ron strobe_edge comp_resolve --corner $(CROSSINGS_CORNERS)
+	  loop settle startup tgate_ron strobe_edge comp_resolve --corner $(CROSSINGS_CORNERS)
 	signoff sim -j 1 --out build/crossings/screen $(CROSSINGS_CONFIG) screen --corner $(CROSSINGS_SCREEN_CORNER)
 	$(PYTHON) tools/crossings_table.py build/crossings/blocks/spec/values.csv > build/crossings/blocks.rst
 	$(PYTHON) tools/crossings_table.py build/crossings/screen/spec/values.csv > build/crossings/screen.rst
