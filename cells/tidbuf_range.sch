@@ -158,7 +158,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 700 -80 0 0 {name=MR21 l=0.5u w=4u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 80 0 1 {name=MR22 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -80 0 0 {name=MR24 l=2u w=6.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 80 0 0 {name=MR23 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 -80 0 1 {name=MR30 l=0.5u w=7.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 -80 0 1 {name=MR30 l=0.5u w=10.9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 80 0 0 {name=MR3 l=0.25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 -80 0 0 {name=l6 lab=V1REP}
 C {lab_pin.sym} 960 -80 0 0 {name=l7 lab=VBP}

@@ -5,9 +5,11 @@ V {}
 S {}
 E {}
 T {NMOS output stage with feedforward} 60 -300 0 0 0.5 0.5 {}
-T {five times MP21, sets the
-quiescent current by ratio} 430 -110 0 0 0.2 0.2 {layer=8}
-T {65 uA, gm3 near 1 mS
+T {7.5 times MP21, sets the quiescent
+current by ratio; 98 uA rather than 65 uA,
+because at 65 uA the slew helper alone left
+up to 6.6% overshoot at ff_cold with 50 pF} 430 -110 0 0 0.2 0.2 {layer=8}
+T {98 uA, gm3 near 1.3 mS
 wide for a low saturation
 voltage at 0.15 V out
 short L for a small Cp2} 430 50 0 0 0.2 0.2 {layer=8}
@@ -64,7 +66,7 @@ N 1530 130 1520 130 {lab=VSS}
 N 1440 100 1480 100 {lab=V2}
 C {iopin.sym} 60 -200 0 1 {name=p0 lab=VDD}
 C {iopin.sym} 60 200 0 1 {name=p1 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -80 0 0 {name=MP30 l=0.5u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -80 0 0 {name=MP30 l=0.5u w=120u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 80 0 0 {name=MN3 l=0.25u w=44u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {opin.sym} 560 0 0 0 {name=p4 lab=VOUT}
 C {ipin.sym} 60 -80 0 0 {name=p5 lab=V1}

@@ -192,3 +192,66 @@ Screen bench that failed by exit code
    not count the fault as caught. The bench now always prints its failures
    and exits 0 with a complete log, and `make test-screen` refuses a
    failure.
+
+Rising overshoot once the fold sinks stopped overloading
+   With the fold sinks raised from 6 to 10 uA, the first stage no longer
+   overloads, but it now slews at its full 8 uA into Cm (1.1 to 1.4 V/us).
+   Into 150 pF that asks about 200 uA of M30, so v1 falls 60 to 80 mV, M3
+   turns off, and v1 needs a further 50 ns to return through Cm once the
+   slew ends. The rising 200 mV step overshot 20 to 25% at the four corners
+   (schematic), worse than the 7 to 9% of the overloaded stage. Wider M30
+   and M21 at the same current still gave 18 to 20%, and twice the output
+   current 9% at tt. The fix is a rising-slew helper in stage three: a
+   1/11 copy of M3 senses that M3 is nearly off and turns on an NMOS
+   follower onto VOUT, so v1 hardly moves. The overshoot is now below 3%
+   at both loads on the schematic.
+
+Slew helpers that rang
+   A helper follower with no degeneration rang at about 30 MHz for half a
+   microsecond at ff_cold with 50 pF (18% overshoot), and a current-mode
+   helper with the same gain oscillated there without end. The helper adds
+   its gain to the inner Miller loop while it conducts, so that loop
+   crossed above its band-limiting pole. A follower from v1 instead of v2
+   turned on too late to help (20% overshoot). About 1.6 kOhm of rhigh in
+   the follower's source limits its gain, and no ringing is left.
+
+Load-mirror noise at the new cascode current
+   The load mirror carries 6 uA instead of 2 uA once the sinks are at
+   1.25 times the tail. At 8 x 2 um per finger the noise at ss_hot rose from
+   17 to 23 uVrms (schematic). The mirror's L is now 3 um, which gives
+   20 uVrms at ss_hot. An L of 4 um gave 19 uVrms but cost 8 deg of phase
+   margin at the fast and hot crossing, so it was not taken.
+
+Replica of v1 from a plain diode
+   Cm2's plate was first held by a diode-connected quarter copy of M21. It
+   sat 25 to 28 mV below v1 at every corner, because M21 works at 0.75 V of
+   drain voltage and the diode at 0.45 V (drain-induced barrier lowering at
+   L = 0.5 um). VOUT moved 15 to 26 mV when RANGE rose. A diode at a lower
+   current moved the error by corner, from 9 to 22 mV. The replica is now a
+   scaled copy of stages two and three closed on itself, which holds
+   V1REP within 1 mV of v1, and VOUT moves at most 1.8 mV.
+
+Cm2 switch charge on v1
+   A 16 x 0.13 um PMOS and 8 x 0.13 um NMOS switch had 1.96 kOhm at
+   ss_cold, above the plan's 1 kOhm. A 48 um PMOS with a 16 um NMOS met it,
+   but its unequal gate overlap kicked v1, and VOUT moved 6.0 mV at ff_cold
+   when RANGE fell. Equal widths of 32 um each cancel the feedthrough, give
+   0.9 kOhm at ss_cold and 1.7 mV at ff_cold.
+
+Cm2 larger than one MIM may be
+   Cm2 of 14 pF drawn as one 96.6 um square failed the kit's MIM.g rule,
+   which allows at most 5625 um2 in one device. It is now four 48.3 um
+   units, entered with m=4 in the schematic so that LVS compares like with
+   like.
+
+vbp mirror fault no longer a slow part
+   After the fold repair the planted fault vbp_mirror_ratio (a tenth of every
+   current taken from vbp) no longer gives a slow part. The vbnc replica is
+   fed from vbp too, its line falls to about 0.25 V and starves the fold
+   cascodes, and VOUT rests at the supply. The screen still rejects it,
+   because the output never starts from its low level, and its patch now
+   says so. The slow part is tail_width_length, the tail entered with its
+   width and length swapped. Two weaker slips were tried first and left
+   out: a tail at a tenth of its current (L of 20 um) was within 0.5 mV at
+   the strobe, and a VTEST gate with only its PMOS left passed the screen at
+   tt and ss_hot.

@@ -4,7 +4,7 @@
 #   fold1-5   MN5/MN6 fold sinks        3 x 8      5 rows of 6, ABBA BAAB ABBA BAAB ABBA
 #   cascn     MN4/MN3 fold cascodes     4 x 1      14, two-finger units ABBAAB
 #   mirror    MN22/MN23 | MK | M3 | MH  8 x 2, 6 ABBA | 4 x 0.25 | 11 x 0.25, 4 | 8 x 0.5, RH
-#   output    MP21/MP30 | MP24 | MI     4 x 0.5, 26 (1:5 in pairs) | 6.5 x 2, 4 | 2 x 2
+#   output    MP21/MP30 | MP24 | MI     4 x 0.5, 36 (1:7.5 in pairs) | 6.5 x 2, 4 | 2 x 2
 #   pairb     MP1/MP2                   10 x 2, 12, BAABBAABBA
 #   paira     MP0 | MP1/MP2             4 x 2, 4 | 10 x 2, 12, ABBAABBAAB
 #   cascp     MP5/MP6 load cascodes     8 x 1, 8, ABBAAB
@@ -286,8 +286,8 @@ for dx in (0.25, 0.75):
     via1(RH_X + dx, source_y)
     via1(RH_X + dx, vout_y)
 
-# Output row, MP21 and MP30 1:5 in two-finger units, MI at the end
-units = "BBBABBBBABBB"
+# Output row, MP21 and MP30 1:7.5 in two-finger units, MI at the end
+units = "BBBBABBBBBBBABBBB"
 columns, gates = interdigitate("".join(u * 2 for u in units), {"A": "N2", "B": "VOUT"}, "VDD",
                                {"A": "V1", "B": "V1"}, first="source")
 row("pmos", "right", OUTPUT_Y,
@@ -327,7 +327,7 @@ row("nmos", XC0, MIRROR_Y, replica_n, {"VSS": 0.25, "RANGEB": 1.2, "V1REP": 2.2,
 
 # Replica PMOS and the inverter's PMOS in line with the output row, VDD and VBP shared
 replica_p = [segment(2, 6.5, "VDD V2REP", "VBP"), segment(0.5, 4, "VDD N2R", "V1REP"),
-             segment(0.5, 3.6, "VDD V1REP VDD", "V1REP V1REP", diode=True, bus=("top", 0.5)),
+             segment(0.5, 5.45, "VDD V1REP VDD", "V1REP V1REP", diode=True, bus=("top", 0.5)),
              segment(0.13, 2, "VDD RANGEB", "RANGE")]
 row("pmos", XC0, OUTPUT_Y, replica_p, {"VDD": 0.5, "RANGEB": 1.4, "N2R": 3.4, "V2REP": 5.4},
     {"VBP": ("bottom", 0), "V1REP": ("top", 0), "RANGE": ("bottom", 0)},
