@@ -244,14 +244,24 @@ Cm2 larger than one MIM may be
    units, entered with m=4 in the schematic so that LVS compares like with
    like.
 
-vbp mirror fault no longer a slow part
+vbp mirror fault passed at tt
    After the fold repair the planted fault vbp_mirror_ratio (a tenth of every
-   current taken from vbp) no longer gives a slow part. The vbnc replica is
-   fed from vbp too, its line falls to about 0.25 V and starves the fold
-   cascodes, and VOUT rests at the supply. The screen still rejects it,
-   because the output never starts from its low level, and its patch now
-   says so. The slow part is tail_width_length, the tail entered with its
-   width and length swapped. Two weaker slips were tried first and left
-   out: a tail at a tenth of its current (L of 20 um) was within 0.5 mV at
-   the strobe, and a VTEST gate with only its PMOS left passed the screen at
-   tt and ss_hot.
+   current taken from vbp) was no longer rejected at tt: VOUT was 1.3 mV
+   short at the strobe, against a 10 mV threshold, so screen_tt passed and
+   the fault was not caught. The part is rejected where it is slow, 14 mV
+   short at ss_hot and 26 mV at ss_cold, so the fault is now held to the
+   screen row at every corner. The slow part that every corner rejects is
+   tail_width_length, the tail entered with its width and length swapped.
+   Two weaker slips were tried first and left out: a tail at a tenth of its
+   current (L of 20 um) was within 0.5 mV at the strobe, and a VTEST gate
+   with only its PMOS left passed the screen at tt and ss_hot.
+
+Overshoot at ff_cold with 50 pF on the drawn core
+   The helper as first sized (M30 at five times MP21, 65 uA) kept the
+   schematic below 3.6%, but the extracted core overshot 6.6% at ff_cold
+   with 50 pF and 4.5% at ss_cold with 150 pF (signoff run on the drawn
+   core). The helper chattered while it conducted, and no sizing of the
+   helper alone gave margin at every corner (a search over its four sizes
+   left 4 to 5% at one corner or another). With M30 at 7.5 times MP21
+   (98 uA) the output needs the helper less, and the worst extracted
+   overshoot is 1.9%, at the cost of 33 uA of supply current.
