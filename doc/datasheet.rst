@@ -7,11 +7,16 @@ unity-gain feedback, from a 1.2 V core supply (1.08 to 1.32 V, -40 to
 125 C). The amplifier has three stages and is compensated by Impedance
 Adapting Compensation (IAC). A Miller capacitor Cm runs from the output back
 to the first stage, and a series Ra-Ca network loads the second-stage output
-in place of an inner Miller capacitor. A production settling screen is built
-in: transmission gates step the input, a StrongARM comparator checks the
-output 4 us later, and a small sequencer latches PASS.
+in place of an inner Miller capacitor. A rising-slew helper in the output
+stage supplies the current of a large rising step. The RANGE pin selects the
+load range: low for 50 to 150 pF, high for 150 to 500 pF, where a second
+Miller capacitor Cm2 joins Cm and a second capacitor Ca2 joins Ca. A
+production settling screen is built in: transmission gates step the input,
+a StrongARM comparator checks the output 4 us later, and a small sequencer
+latches PASS.
 
-The amplifier core (the three stages, Ra, Ca and Cm) is drawn and extracted.
+The amplifier core (the three stages, Ra, Ca, Cm, Cm2, Ca2 and the range
+switches with their replica levels) is drawn and extracted.
 The bias, the transmission gates, the strobe buffer and the comparator are
 schematics, and the sequencer is synthesisable SystemVerilog. A real-number
 SystemVerilog model of the buffer (rtl/tidbuf_model.sv) is provided for the
@@ -49,6 +54,7 @@ IREF       input               5 uA into the pin          bias reference current
 VREF_IN    input               0.15 to 0.35 V             divided reference, 0.15 V during the screen
 VOUT       output              0.15 to 0.35 V             buffered reference into the 150 pF line
 TEST       input               0 or VDD                   high selects VTEST and starts the screen
+RANGE      input               0 or VDD                   load range, low 50 to 150 pF, high 150 to 500 pF
 VTEST      input               0.35 V                     tester's high level
 VTH        input               settled VOUT less 10 mV    comparator threshold, 40 pF on chip
 STROBE     input               0 or VDD                   strobe from tidbuf_seq
@@ -68,7 +74,7 @@ Condition              Range
 Supply VDD             1.08 to 1.32 V
 Temperature            -40 to 125 C
 Reference VREF_IN      0.15 to 0.35 V
-Load on VOUT           50 to 150 pF
+Load on VOUT           50 to 150 pF (RANGE low), 150 to 500 pF (RANGE high)
 Bias current IREF      5 uA, from the chip
 Screen clock CLK       10 MHz
 =====================  ======================================
@@ -78,11 +84,24 @@ bcs resistors, wcs capacitors), ss_cold (1.08 V, -40 C, wcs passives) and
 ff_cold (1.32 V, -40 C, wcs resistors, bcs capacitors). The fast and hot
 crossing (ff, 125 C, at 1.08 and 1.32 V) is run as rows of the project's own.
 
+Load range
+----------
+
+Set RANGE for the line before the supply comes up, and keep it valid while
+the supply rises. On a 500 pF line the low range has too little phase
+margin, and a RANGE that settles late can ring the line at power-up. RANGE
+may change while the buffer runs: with the output settled, each off plate
+is held at a replica of the level of the node it joins, so VOUT moves by
+less than 1 mV. With RANGE high the unity-gain frequency is lower than the
+specification's 1.5 MHz, which holds for the low range. The high range's
+figures, each with RANGE high, are in their own table below.
+
 Tester procedure
 ----------------
 
-After power-up you must pulse RST_N low. Hold VREF_IN at 0.15 V and VTEST at
-0.35 V, and set VTH 10 mV below the output that VTEST settles to. Run CLK
+Run the screen with RANGE low. After power-up you must pulse RST_N low.
+Hold VREF_IN at 0.15 V and VTEST at 0.35 V, and set VTH 10 mV below the
+output that VTEST settles to. Run CLK
 with RST_N high for at least two cycles while TEST is low, then raise TEST.
 The sequencer strobes the comparator once, 4.0 to 4.1 us after TEST rose,
 and stores the held decision in PASS at the next clock edge, where DONE is
@@ -113,8 +132,9 @@ Pending
 Two rows of the drawn core are pending. signoff takes a command bench's
 figures only when the command reads the simulated netlist, and the project's
 script for LU.b and the wide-line spaces measures the GDS. ``make test``
-holds both on the built GDS instead (``make check-kit-rules``). The second
-load range, with a switched Ca for loads up to 500 pF, is later work.
+holds both on the built GDS instead (``make check-kit-rules``). The screen
+of the high range, whose early strobe must reject a part with Cm2's switch
+stuck open, is not built yet, so the screen is specified with RANGE low.
 
 Curves
 ------
@@ -122,12 +142,14 @@ Curves
 .. figure:: datasheet_loop.png
 
    Loop gain and phase with 150 pF at tt and at the corner of the lowest
-   phase margin (extracted core, run [A]).
+   phase margin, and with 500 pF and RANGE high at tt (extracted core,
+   run [A]).
 
 .. figure:: datasheet_step.png
 
-   The 200 mV step at tt into 150 pF and 50 pF (extracted core, run [A]),
-   with the model's step at tt.
+   Each edge of the 200 mV step at tt against its 1% band (grey): 150 pF
+   and 50 pF with RANGE low, 500 pF with RANGE high (extracted core,
+   run [A]), and the model's step with 150 pF.
 
 .. figure:: datasheet_screen.png
 
@@ -137,7 +159,7 @@ Curves
 
 .. figure:: tidbuf_core_layout.png
 
-   The drawn core, 129.6 x 105.8 um (layout/tidbuf_core.py).
+   The drawn core, 198.8 x 168.2 um (layout/tidbuf_core.py).
 
 Model
 -----
@@ -148,13 +170,15 @@ The model (rtl/tidbuf_model.sv) steps the open-loop transfer
 
 every 0.5 ns in unity-gain feedback. The rising and falling slew limits clamp
 the rate of the dominant integrator, so a large step slews and then settles
-without wind-up. The fitted zero is a right-half-plane zero at every corner,
-because the feedthrough of Cm outweighs the Ra-Ca zero near crossover. The
+without wind-up. The fitted zero lies 29 to 157 MHz away, far above
+crossover, and its half-plane changes between corners (right half plane at
+tt, ss_cold and ff_cold, left at ss_hot), so it carries little weight. The
 parameters of each corner are in rtl/tidbuf_model_corners.sv, typed out by
 tools/model_table.py from the model bench. Select a corner with the CORNER
 parameter (tt, ss_hot, ss_cold or ff_cold).
 
-The model lacks the slow tail of the Ra-Ca doublet, so its 1% settling is
-shorter than the transistors' (see the model and extracted columns). Use it
-for the chip's functional and timing simulations, not to judge settling
-margin.
+The model describes the low range with 150 pF. It has no load or RANGE
+input, and it carries no state for the first stage's large-signal
+recovery, so its 1% settling is shorter than the transistors' (0.13 to
+0.27 us against 0.16 to 0.44 us, run [A]). Use it for the chip's functional
+and timing simulations, not to judge settling margin or the high range.

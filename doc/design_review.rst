@@ -269,3 +269,90 @@ by hand and with one small loop script.
        step itself.
      - The model bench runs the AC sweep and the step at each corner.
      - The model bench's time in the CI table of the README.
+
+Review of the drawn design
+--------------------------
+
+The signed-off design was read again as at a design review, its model was
+run against the transistors on cases the project did not test, and the core
+ran at crossing corners. The cases below that concern the circuit are
+mended. D2, D3 and H4 concern the model and H2 the high range's screen; they
+are not mended yet, and the high range's screen stands in signoff/pending as
+screen_high. H3 concerns the drawn top cell, which is not drawn yet. The
+figures of the fixes come from `signoff run signoff/tidbuf.toml` on commit
+e32a112 (extracted core) unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - D1
+     - serious
+     - The fold sinks carried 6 uA against the 8 uA tail. On the rising
+       200 mV step a fold node rose to 0.74 V, the input device went into
+       triode, the load mirror turned off, and VOUT overshot 8.5% at tt and
+       about 12% at ss_hot.
+     - The sinks carry 10 uA, 1.25 times the tail, with the cascodes and
+       the load mirror scaled to keep their densities. With the fold no
+       longer overloading, the first stage slewed at its full rate and the
+       overshoot rose to 20 to 25%, because M30 then needs about 200 uA and
+       v1 must swing back through Cm. A rising-slew helper in stage three
+       and an output current of 98 uA (M30 at 7.5 times MP21) supply it.
+       The noise at ss_hot is 20.1 uVrms, and the gain at ss_cold, 0.35 V,
+       1.08 V is 113.6 dB, so the fold keeps its headroom there.
+     - overshoot_rise and overshoot_fall at every corner with 150 and
+       50 pF (worst 1.90% and 0.23%, ff_cold, 150 pF), overshoot_high at
+       500 pF, noise, gain_levels.
+   * - D4
+     - serious
+     - The planted slow part vbp_mirror_ratio rang and was rejected by
+       0.9 mV only, and the screen printed no margin.
+     - The screen prints VOUT less VTH at the strobe as margin_mv. A new
+       slip, tail_width_length (the tail's width and length swapped), is
+       60 to 69 mV short at the strobe at every corner. vbp_mirror_ratio
+       is 1.3 mV short at tt and passes there after the fold repair, so it
+       is now held to the screen at every corner, where ss_hot (14 mV
+       short) and ss_cold (26 mV) reject it. Its comments say so.
+     - screen_margin at every corner (worst 10.01 mV), [[fault]]
+       tail_width_length on screen_tt, [[fault]] vbp_mirror_ratio on
+       screen. The four-corner figures of both faults are from
+       `signoff sim` on copies of commit e32a112 with each patch applied.
+   * - D5
+     - minor
+     - The documents named a run made before the leaf schematics were
+       redrawn, so the comparator's offset read 3.53 mV against 2.75 mV.
+     - The datasheet's tables are typed out from runs on commit e32a112,
+       the last commit that changed a circuit, deck or script, and the
+       README quotes the same runs.
+     - tools/datasheet.py, with the runs named in the datasheet.
+   * - D6
+     - minor
+     - The step plot spanned 18 us, so no edge's settling could be seen.
+     - The step plot shows each edge from 0.2 us before to 2.5 us after,
+       against its 1% band, at 150 and 50 pF, at 500 pF in the high range
+       and for the model.
+     - doc/datasheet_step.png.
+   * - H1
+     - serious
+     - A plate behind an open switch floats in silicon. Ca2 switched at its
+       VSS plate would rise to v2's level and move VOUT by 13 to 36 mV when
+       RANGE rose, and ngspice's operating point hides it.
+     - Ca2 keeps its VSS plate and is switched at its Ra-Ca plate. Both off
+       plates are held at replica levels: V1REP and V2REP come from a
+       scaled copy of stages two and three closed on itself, within 1 mV of
+       v1. The Cm2 switch has equal PMOS and NMOS widths, so its gate
+       feedthrough cancels. The range bench starts from a supply ramp.
+     - range_glitch and range_recover at every corner, both edges (worst
+       0.90 mV, ff_cold, and back within 1 mV at once).
+   * - H5
+     - minor
+     - On a 500 pF line the low range has 18 to 48 deg of phase margin, so
+       a RANGE that settles after the supply rings the line at power-up.
+     - The datasheet states that RANGE must be valid when the supply comes
+       up. Start-up with RANGE high into 500 pF is a row.
+     - startup_high at every corner (worst 2.09 us, ss_hot).

@@ -265,3 +265,10 @@ Overshoot at ff_cold with 50 pF on the drawn core
    left 4 to 5% at one corner or another). With M30 at 7.5 times MP21
    (98 uA) the output needs the helper less, and the worst extracted
    overshoot is 1.9%, at the cost of 33 uA of supply current.
+
+PCell race between fault builds
+   signoff builds planted faults side by side, and three of them redraw the
+   core. Two KLayout runs wrote the kit's preprocessed PCell module to the
+   same file in /tmp, and one build stopped with a missing file, which
+   signoff counts as a fault not caught. `make layout` now gives KLayout a
+   temporary folder inside the build.

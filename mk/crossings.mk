@@ -17,8 +17,9 @@ crossings: all
 	  loop settle startup tgate_ron strobe_edge comp_resolve --corner $(CROSSINGS_CORNERS)
 	signoff sim -j 1 --out build/crossings/screen $(CROSSINGS_CONFIG) screen --corner $(CROSSINGS_SCREEN_CORNER)
 	$(PYTHON) tools/crossings_table.py build/crossings/blocks/spec/values.csv > build/crossings/blocks.rst
+	$(PYTHON) tools/crossings_table.py --high build/crossings/blocks/spec/values.csv > build/crossings/high.rst
 	$(PYTHON) tools/crossings_table.py build/crossings/screen/spec/values.csv > build/crossings/screen.rst
-	@echo "crossings: tables in build/crossings/blocks.rst and build/crossings/screen.rst"
+	@echo "crossings: tables in build/crossings/blocks.rst, high.rst and screen.rst"
 
 # Check the table script
 test-crossings:

@@ -9,8 +9,8 @@ SCRIPT = ROOT / "tools" / "crossings_table.py"
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def run(path):
-    return subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True, timeout=60)
+def run(path, *options):
+    return subprocess.run([sys.executable, str(SCRIPT), str(path), *options], capture_output=True, text=True, timeout=60)
 
 
 # Read the cells of one table row, by its first cell
@@ -67,3 +67,19 @@ def test_missing_columns_fail(tmp_path):
 
 def test_no_crossing_rows_fails(tmp_path):
     refused(tmp_path, "row,where,value,unit,netlist\nnoise,tt,12.0,uVrms,schematic\n", "none of the crossing rows")
+
+
+def test_high_range_rows_apart(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "pm_high,tt cload=500p range=1 vref=0.15,71.5,deg,schematic\n"
+                    "pm_high,tt cload=150p range=1 vref=0.15,84.0,deg,schematic\n"
+                    "overshoot_high,ss_hot cload=500p range=1,0.8,%,schematic\n"
+                    "pm,tt cload=150p vref=0.15,60.0,deg,schematic\n")
+    done = run(path, "--high")
+    assert done.returncode == 0, done.stderr
+    assert cells(done.stdout, "Corner") == ["PM (deg)", "Overshoot (%)"]
+    assert cells(done.stdout, "tt") == ["71.5", ""]
+    assert cells(done.stdout, "ss_hot") == ["", "0.8"]
+    low = run(path)
+    assert cells(low.stdout, "tt") == ["60"]

@@ -21,6 +21,22 @@ COLUMNS = [
     ("comp_decisions", "Decisions", min),
     ("comp_kick", "Kick (mV)", max),
     ("screen", "Screen", min),
+    ("settle_rise", "Rise, 150 pF (us)", max),
+    ("settle_fall", "Fall, 150 pF (us)", max),
+    ("overshoot_rise", "Overshoot rise (%)", max),
+    ("overshoot_fall", "Overshoot fall (%)", max),
+]
+
+# Rows of the high load range, RANGE high
+HIGH_COLUMNS = [
+    ("gain_high", "Gain (dB)", min),
+    ("ugf_high", "UGF, 500 pF (MHz)", min),
+    ("pm_high", "PM (deg)", min),
+    ("gain_margin_high", "GM (dB)", min),
+    ("settle_rise_high", "Rise, 500 pF (us)", max),
+    ("settle_fall_high", "Fall, 500 pF (us)", max),
+    ("overshoot_high", "Overshoot (%)", max),
+    ("startup_high", "Start-up (us)", max),
 ]
 
 
@@ -29,8 +45,8 @@ class TableError(Exception):
 
 
 # Read the worst value of each row at each corner
-def read_values(path):
-    known = {name: worst for name, _, worst in COLUMNS}
+def read_values(path, columns=COLUMNS):
+    known = {name: worst for name, _, worst in columns}
     values = {}
     corners = []
     try:
@@ -64,8 +80,8 @@ def read_values(path):
 
 
 # Format one reStructuredText list table
-def format_table(corners, values):
-    columns = [column for column in COLUMNS if any((corner, column[0]) in values for corner in corners)]
+def format_table(corners, values, columns=COLUMNS):
+    columns = [column for column in columns if any((corner, column[0]) in values for corner in corners)]
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Corner"]
     lines += [f"     - {heading}" for _, heading, _ in columns]
     for corner in corners:
@@ -79,14 +95,16 @@ def format_table(corners, values):
 def main():
     parser = argparse.ArgumentParser(description="Table of the worst figure of each crossing row at each corner")
     parser.add_argument("values", help="spec/values.csv of a signoff sim run")
+    parser.add_argument("--high", action="store_true", help="tabulate the rows of the high load range")
     arguments = parser.parse_args()
+    columns = HIGH_COLUMNS if arguments.high else COLUMNS
     try:
-        corners, values = read_values(arguments.values)
+        corners, values = read_values(arguments.values, columns)
     except TableError as error:
         print(f"crossings_table: {error}", file=sys.stderr)
         sys.exit(1)
     print(f"crossings_table: {len(corners)} corners, {len(values)} figures", file=sys.stderr)
-    sys.stdout.write(format_table(corners, values))
+    sys.stdout.write(format_table(corners, values, columns))
 
 
 if __name__ == "__main__":

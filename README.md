@@ -7,19 +7,28 @@ decoupled reference line in unity-gain feedback from the 1.2 V core supply
 compensated by Impedance Adapting Compensation (IAC): one Miller capacitor Cm
 runs from the output back to the first-stage output, and a series Ra-Ca
 network (rhigh and cap_cmim) loads the second-stage output in place of an
-inner Miller capacitor. A settling screen for production is built in. A
-StrongARM comparator checks the output 4 us after a test step, and a small
-SystemVerilog sequencer latches the result.
+inner Miller capacitor. A rising-slew helper in the output stage sources the
+slewing current of a large step, so the output does not overshoot.
+
+The RANGE pin selects the load range. Low is the range of 50 to 150 pF. High
+is for 150 to 500 pF, and it switches a second Miller capacitor Cm2 in
+parallel with Cm and a second capacitor Ca2 in parallel with Ca. While a
+capacitor is switched off, its free plate is held at the level of the node
+it will join, so a change of RANGE hardly moves the output.
+
+A settling screen for production is built in. A StrongARM comparator checks
+the output 4 us after a test step, and a small SystemVerilog sequencer
+latches the result.
 
 ```
  VREF_IN --[tgate, TEST low ]--+
  VTEST   --[tgate, TEST high]--+--> vinp --+
-                                           |     +------------- Cm -------------+
+                                           |     +------ Cm (+ Cm2, RANGE) -----+
  IREF --> [bias] ==> vbn vbnc vbp vbpc     v     |                              |
                                   vinm --> [stage1] -- v1 -- [stage2] -- v2 -- [stage3: M3] --+--> VOUT
                                    ^       folded       |      CS and     |                    |
                                    |       cascode      |      mirror     Ra                   |
-                                   |                    |                 Ca                   |
+                                   |                    |                 Ca (+ Ca2, RANGE)   |
                                    |                    +------------------|-- [stage3: M30] --+
                                    |                                      VSS                  |
                                    +-----------------------------------------------------------+
@@ -122,6 +131,7 @@ takes CLK, RST_N, TEST and DECISION and gives STROBE, PASS and DONE.
 | VREF_IN | input | 0.15 to 0.35 V | divided reference, held at 0.15 V by the tester during the screen |
 | VOUT | output | 0.15 to 0.35 V | buffered reference into the 150 pF line |
 | TEST | input | 0 or VDD | high selects VTEST and starts the screen, low holds the comparator at FAIL |
+| RANGE | input | 0 or VDD | load range, low for 50 to 150 pF, high for 150 to 500 pF; static, and valid when the supply comes up |
 | VTEST | input | 0.35 V | tester's high level |
 | VTH | input | settled VOUT minus 10 mV | comparator threshold, 40 pF on chip |
 | STROBE | input | 0 or VDD | strobe from tidbuf_seq |
@@ -130,31 +140,53 @@ takes CLK, RST_N, TEST and DECISION and gives STROBE, PASS and DONE.
 | RST_N | input of tidbuf_seq | 0 or VDD | sequencer reset, active low |
 | PASS, DONE | outputs of tidbuf_seq | 0 or VDD | screen result and completion |
 
+## Load range
+
+Tie RANGE low for a line of 50 to 150 pF and high for 150 to 500 pF. In the
+high range Cm2 (14 pF) joins Cm, which brings the gain-bandwidth down about
+3.5 times, and Ca2 (5 pF) joins Ca. The unity-gain frequency with 150 pF is
+2.14 to 4.15 MHz with RANGE low and 0.59 to 1.21 MHz with RANGE high, over
+the four corners, and 0.62 to 1.22 MHz with 500 pF and RANGE high.
+
+RANGE must be valid when the supply comes up. On a 500 pF line the low range
+has too little phase margin (18 to 48 deg by the plan's estimate), so a
+RANGE that settles after the supply can ring the line at power-up. RANGE
+may be changed while the buffer runs. With the output settled at 0.25 V
+into 150 pF, a change in either direction moves VOUT by at most 0.9 mV,
+because the plate of the capacitor that is switched off is held at a
+replica of the level of the node that it will join. Nothing of the range
+switch loads VREF_IN.
+
 ## Drawn core
 
 ![tidbuf_core layout](doc/tidbuf_core_layout.png)
 
 The picture is written by layout/tidbuf_core.py, the script that draws the
-core from the kit's PCells (`make layout`). The cell is 129.6 x 105.8 um. The
-transistors sit in rows on the left, with Metal1 verticals in a channel on
-each side and Metal2 running along the rows. The MIM column on the right
-holds Ca at the bottom, Ra as one straight rhigh bar above it, and Cm next
-to stage 1, with its bottom plate on VOUT and its top plate on v1. Every
-dummy is tied to VDD or VSS, and LVS drops it.
+core from the kit's PCells (`make layout`). The cell is 198.8 x 168.2 um.
+The transistors sit in rows on the left, with Metal1 verticals in a channel
+on each side and Metal2 running along the rows. A column right of the
+channel holds the range cell, in line with the rows whose devices it copies.
+Cm sits above the rows with v1 running straight up into its top plate. Cm2,
+drawn as four 48.3 um units because one MIM may not exceed 5625 um2, sits
+beside the Cm2 switch, and Ra, Ca, Ca2 and the replica's capacitor are at
+the bottom right. The bottom plates of Cm and Cm2 are VOUT, those of the
+others VSS. Every dummy is tied to VDD or VSS, and LVS drops it.
 
 | Rows, bottom to top | Devices | Arrangement |
 |---|---|---|
-| 1 to 4 | fold sinks MN5, MN6 | ABB, BAA, BAA, ABB, common-centroid |
-| 5 | stage-two mirror MN22, MN23, then M3 | ABBA |
-| 6 | fold cascodes MN3, MN4 | ABBA |
-| 7 | MP21, M30, then MP24 | two-finger units, 1:5 as BBBABBBBABBB |
-| 8, 9 | input pair MP1, MP2, with the tail MP0 beside row 9 | BAABBAABBA over ABBAABBAAB, ten units each |
-| 10 | load cascodes and load mirror MP5, MP3, MP4, MP6 | MP5 and MP6 on either side of the mirror |
+| 1 to 5 | fold sinks MN5, MN6 (3 x 8 um fingers) | ABBA, BAAB, ABBA, BAAB, ABBA, each row common-centroid |
+| 6 | fold cascodes MN4, MN3 | two-finger units ABBAAB |
+| 7 | stage-two mirror MN22, MN23, the helper's MK, M3, the helper follower MH and its resistor RH | ABBA, then MK beside M3 |
+| 8 | MP21, M30, MP24 and the helper's MI | two-finger units, 1:7.5 as BBBBABBBBBBBABBBB |
+| 9, 10 | input pair MP1, MP2, with the tail MP0 beside row 10 | BAABBAABBA over ABBAABBAAB, ten units each |
+| 11 | load cascodes MP5, MP6 | ABBAAB |
+| 12 | load mirror MP3, MP4 (8 x 3 um fingers) | ABBAAB |
+| column | range inverter, the replica of stages two and three, the Cm2 switch and holds | replicas in line with MN22, MN23, M3, MP21, MP24 and M30; MS1P and MH1P in an NWell of their own on CM2 |
 
-Three ptap1 rows keep every N+ area within 10 um of a substrate tie, and one
-VDD NWell with three ntap1 rows holds every PMOS, because the pair's bulk is
-VDD. The extraction adds 462 fF of wiring capacitance, 40 fF of it on v1 and
-62 fF on VOUT.
+ptap1 rows keep every N+ area within 13 um of a substrate tie, and every
+NWell has an ntap1. The extraction adds 846 fF of wiring capacitance, 68 fF
+of it on v1 and 183 fF on VOUT (`signoff run signoff/tidbuf_core.toml` on
+commit e32a112).
 
 ## Running the screen
 
