@@ -5,8 +5,12 @@ V {}
 S {}
 E {}
 T {Impedance adapting compensation} 60 -260 0 0 0.5 0.5 {}
-T {Cm 5.6 pF, bottom plate on
-the low-impedance output} 470 -110 0 0 0.2 0.2 {layer=8}
+T {Cm 6.9 pF, bottom plate on
+the low-impedance output; a
+quarter above the first 5.6 pF,
+so that the fast and hot
+crossings keep their overshoot
+under 5% into 150 pF} 470 -110 0 0 0.2 0.2 {layer=8}
 T {Ra 70 kOhm sets the inner
 loop at gm2 Ra gm3 / CL} 40 120 0 0 0.2 0.2 {layer=8}
 T {Ca 2 pF, Ra-Ca doublet
@@ -45,7 +49,7 @@ N 60 340 560 340 {lab=VSS}
 N 560 340 560 300 {lab=VSS}
 C {iopin.sym} 60 340 0 1 {name=p0 lab=VSS}
 C {ipin.sym} 60 -140 0 0 {name=p1 lab=V1}
-C {sg13g2_pr/cap_cmim.sym} 400 -80 0 0 {name=CM model=cap_cmim w=61u l=61u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -80 0 0 {name=CM model=cap_cmim w=68u l=68u m=1 spiceprefix=X}
 C {opin.sym} 640 0 0 0 {name=p3 lab=VOUT}
 C {ipin.sym} 60 80 0 0 {name=p4 lab=V2}
 C {sg13g2_pr/rhigh.sym} 240 140 0 0 {name=RA w=1u l=49u model=rhigh body=VSS spiceprefix=X b=0 m=1}

@@ -19,7 +19,7 @@ current into VOUT so that v1 barely
 moves and the output does not
 overshoot when the slew ends (20 to
 25% into 150 pF without it)} 780 -180 0 0 0.2 0.2 {layer=8}
-T {about 1.6 kOhm (typical) of degeneration,
+T {about 1.3 kOhm (typical) of degeneration,
 limits the helper's gm so the inner
 Miller loop stays stable while it
 conducts (undegenerated it rang at
@@ -72,8 +72,8 @@ C {opin.sym} 560 0 0 0 {name=p4 lab=VOUT}
 C {ipin.sym} 60 -80 0 0 {name=p5 lab=V1}
 C {ipin.sym} 60 80 0 0 {name=p6 lab=V2}
 C {ipin.sym} 60 -140 0 0 {name=p7 lab=VBP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 -60 0 1 {name=MH l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} 800 20 0 0 {name=RH w=1u l=1u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 -60 0 1 {name=MH l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 800 20 0 0 {name=RH w=1u l=0.7u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 780 -10 0 0 {name=l10 lab=SH}
 C {lab_pin.sym} 840 80 0 1 {name=l11 lab=VOUT}
 C {lab_wire.sym} 1160 -60 0 0 {name=l12 lab=SG}

@@ -3,13 +3,13 @@
 Runs
 ----
 
-=====  ====================================================================================================================
-Label  Run                                                                                                                 
-=====  ====================================================================================================================
-[A]    signoff run signoff/tidbuf.toml on commit 7ccae77, 2026-12-24                                                       
-[B]    signoff sim --schematic signoff/tidbuf.toml loop noise settle startup offset iq screen on commit 6be4963, 2026-12-24
-[C]    signoff run signoff/tidbuf_core.toml on commit 7ccae77, 2026-12-24                                                  
-=====  ====================================================================================================================
+=====  ==========================================================================================================================
+Label  Run                                                                                                                       
+=====  ==========================================================================================================================
+[A]    signoff run signoff/tidbuf.toml on commit e32a112, 2026-12-24                                                             
+[B]    signoff sim --schematic signoff/tidbuf.toml loop noise settle startup offset iq screen range on commit e32a112, 2026-12-24
+[C]    signoff run signoff/tidbuf_core.toml on commit e32a112, 2026-12-24                                                        
+=====  ==========================================================================================================================
 
 Amplifier
 ---------
@@ -17,25 +17,49 @@ Amplifier
 ======================================  ===================================  ==================  =========================================================  =========================================================
 Figure                                  Limit                                Model               Schematic                                                  Extracted                                                
 ======================================  ===================================  ==================  =========================================================  =========================================================
-DC open-loop gain at 0.25 V             at least 85 dB (stretch 95 dB)                           109 (ss_hot vref=0.25) [B]                                 109 (ss_hot vref=0.25) [A]                               
-DC open-loop gain at 0.15 and 0.35 V    at least 85 dB                                           105 (ss_hot vref=0.15) [B]                                 106 (ss_hot vref=0.15) [A]                               
-Unity-gain frequency, 150 pF            at least 1.5 MHz                     2.09 (ss_hot) [A]   2.18 (ss_hot cload=150p vref=0.15) [B]                     2.18 (ss_hot cload=150p vref=0.15) [A]                   
-Phase margin, 150 and 50 pF             at least 50 deg                      64.1 (ff_cold) [A]  65.4 (ff_cold cload=150p vref=0.15) [B]                    63.3 (ff_cold cload=150p vref=0.15) [A]                  
-Gain margin, 150 and 50 pF              at least 8 dB                                            10.8 (ff_cold cload=150p vref=0.15) [B]                    10.3 (ff_cold cload=150p vref=0.15) [A]                  
-Gain at ff, 125 C, 1.08 and 1.32 V      at least 85 dB                                           98.4 (ff_cold cload=150p temp=125 vdd=1.08 vref=0.15) [B]  99.5 (ff_cold cload=150p temp=125 vdd=1.08 vref=0.15) [A]
+DC open-loop gain at 0.25 V             at least 85 dB (stretch 95 dB)                           103 (ss_hot vref=0.25) [B]                                 103 (ss_hot vref=0.25) [A]                               
+DC open-loop gain at 0.15 and 0.35 V    at least 85 dB                                           99.6 (ss_hot vref=0.15) [B]                                99.7 (ss_hot vref=0.15) [A]                              
+Unity-gain frequency, 150 pF            at least 1.5 MHz                     2.09 (ss_hot) [A]   2.14 (ss_hot cload=150p vref=0.35) [B]                     2.14 (ss_hot cload=150p vref=0.35) [A]                   
+Phase margin, 150 and 50 pF             at least 50 deg                      65.6 (ff_cold) [A]  66.0 (ff_cold cload=150p vref=0.15) [B]                    65.1 (ff_cold cload=150p vref=0.15) [A]                  
+Gain margin, 150 and 50 pF              at least 8 dB                                            12.7 (ff_cold cload=150p vref=0.15) [B]                    12.1 (ff_cold cload=150p vref=0.15) [A]                  
+Gain at ff, 125 C, 1.08 and 1.32 V      at least 85 dB                                           92.5 (ff_cold cload=150p temp=125 vdd=1.08 vref=0.15) [B]  93.3 (ff_cold cload=150p temp=125 vdd=1.08 vref=0.15) [A]
 Unity-gain frequency at ff, 125 C       at least 1.5 MHz                                         2.62 (ff_cold cload=150p temp=125 vdd=1.08 vref=0.15) [B]  2.62 (ff_cold cload=150p temp=125 vdd=1.08 vref=0.15) [A]
-Phase margin at ff, 125 C               at least 50 deg                                          62.2 (ff_cold cload=150p temp=125 vdd=1.32 vref=0.35) [B]  60.4 (ff_cold cload=150p temp=125 vdd=1.32 vref=0.35) [A]
-Phase margin of the core alone          at least 50 deg                                                                                                     63.4 (ff_cold cload=150p) [C]                            
-Input-referred noise, 10 Hz to 100 kHz  at most 25 uVrms (stretch 15 uVrms)                      16.9 (ss_hot) [B]                                          16.9 (ss_hot) [A]                                        
-1% settling, rising step, 150 pF        at most 4 us                         0.385 (ss_hot) [A]  0.677 (ss_hot) [B]                                         0.678 (ss_hot) [A]                                       
-1% settling, falling step, 150 pF       at most 4 us                         0.286 (ss_hot) [A]  0.470 (ss_hot) [B]                                         0.449 (ss_hot) [A]                                       
-1% settling, rising step, 50 pF         at most 4 us                                             0.404 (ss_hot cload=50p) [B]                               0.417 (ff_cold cload=50p) [A]                            
-1% settling, falling step, 50 pF        at most 4 us                                             0.471 (ss_hot cload=50p) [B]                               0.461 (ss_hot cload=50p) [A]                             
-Start-up after the supply               at most 10 us                                            1.34 (ff_cold) [B]                                         1.39 (ff_cold) [A]                                       
-Input offset, 3 sigma of 30 samples     within ±6 mV                                             1.37 (tt) [B]                                              1.43 (tt) [A]                                            
-Supply current, IREF excluded           at most 240 uA                                           127 (tt) [B]                                               127 (tt) [A]                                             
-Model UGF against the transistors       at most 10 %                         4.49 (ss_hot) [A]                                                                                                                       
+Phase margin at ff, 125 C               at least 50 deg                                          65.0 (ff_cold cload=150p temp=125 vdd=1.32 vref=0.35) [B]  64.0 (ff_cold cload=150p temp=125 vdd=1.32 vref=0.35) [A]
+Phase margin of the core alone          at least 50 deg                                                                                                     65.2 (ff_cold cload=150p) [C]                            
+Input-referred noise, 10 Hz to 100 kHz  at most 25 uVrms (stretch 15 uVrms)                      20.1 (ss_hot) [B]                                          20.1 (ss_hot) [A]                                        
+1% settling, rising step, 150 pF        at most 4 us                         0.270 (ss_hot) [A]  0.440 (ss_hot) [B]                                         0.445 (ss_hot) [A]                                       
+1% settling, falling step, 150 pF       at most 4 us                         0.275 (ss_hot) [A]  0.331 (ss_hot) [B]                                         0.323 (ss_hot) [A]                                       
+1% settling, rising step, 50 pF         at most 4 us                                             0.335 (ss_hot cload=50p) [B]                               0.329 (ss_hot cload=50p) [A]                             
+1% settling, falling step, 50 pF        at most 4 us                                             0.335 (ss_hot cload=50p) [B]                               0.330 (ss_hot cload=50p) [A]                             
+Overshoot, rising step, 150 and 50 pF   at most 5 %                                              2.45 (ff_cold cload=150p) [B]                              1.90 (ff_cold cload=150p) [A]                            
+Overshoot, falling step, 150 and 50 pF  at most 5 %                                              0.151 (ff_cold cload=150p) [B]                             0.225 (ff_cold cload=150p) [A]                           
+Start-up after the supply               at most 10 us                                            0.980 (ss_cold) [B]                                        1.01 (ss_cold) [A]                                       
+Input offset, 3 sigma of 30 samples     within ±6 mV                                             -1.61 (tt) [B]                                             -1.82 (tt) [A]                                           
+Supply current, IREF excluded           at most 240 uA                                           186 (tt) [B]                                               186 (tt) [A]                                             
+Model UGF against the transistors       at most 10 %                         2.79 (ss_hot) [A]                                                                                                                       
 ======================================  ===================================  ==================  =========================================================  =========================================================
+
+High load range
+---------------
+
+Every figure below ran with RANGE high.
+
+======================================  ================  ===============================================  ===============================================
+Figure                                  Limit             Schematic                                        Extracted                                      
+======================================  ================  ===============================================  ===============================================
+DC open-loop gain, 0.15 to 0.35 V       at least 85 dB    99.9 (ss_hot cload=500p range=1 vref=0.15) [B]   100.0 (ss_hot cload=500p range=1 vref=0.15) [A]
+Unity-gain frequency, 500 pF            at least 0.4 MHz  0.617 (ss_hot cload=500p range=1 vref=0.35) [B]  0.617 (ss_hot cload=500p range=1 vref=0.35) [A]
+Phase margin, 150 and 500 pF            at least 50 deg   77.5 (ss_hot cload=500p range=1 vref=0.15) [B]   77.3 (ss_hot cload=500p range=1 vref=0.15) [A] 
+Gain margin, 150 and 500 pF             at least 8 dB     19.4 (ff_cold cload=500p range=1 vref=0.15) [B]  18.7 (ff_cold cload=500p range=1 vref=0.15) [A]
+Input-referred noise, 10 Hz to 100 kHz  at most 25 uVrms  20.2 (ss_hot cload=500p range=1) [B]             20.2 (ss_hot cload=500p range=1) [A]           
+1% settling, rising step, 500 pF        at most 4 us      1.53 (ss_hot cload=500p range=1) [B]             1.53 (ss_hot cload=500p range=1) [A]           
+1% settling, falling step, 500 pF       at most 4 us      1.36 (ss_hot cload=500p range=1) [B]             1.36 (ss_hot cload=500p range=1) [A]           
+Overshoot, worse edge, 500 pF           at most 5 %       0.000 (ff_cold cload=500p range=1) [B]           0.000 (ff_cold cload=500p range=1) [A]         
+Start-up after the supply, 500 pF       at most 10 us     2.08 (ss_hot cload=500p range=1) [B]             2.09 (ss_hot cload=500p range=1) [A]           
+Supply current, IREF excluded           at most 240 uA    186 (tt cload=500p range=1) [B]                  186 (tt cload=500p range=1) [A]                
+Move of VOUT when RANGE changes         at most 5 mV      1.97 (ff_cold) [B]                               0.898 (ff_cold) [A]                            
+Back within 1 mV after RANGE changes    at most 4 us      0.071 (ff_cold) [B]                              0 (tt) [A]                                     
+======================================  ================  ===============================================  ===============================================
 
 Screen
 ------
@@ -47,10 +71,11 @@ Figure                                       Limit           Schematic          
 ===========================================  ==============  ============================  ===================
 Screen at typical, PASS below and not above  at least 1      1.00 (tt) [B]                 1.00 (tt) [A]      
 Screen at every corner                       at least 1      1.00 (tt) [B]                 1.00 (tt) [A]      
-Strobe after TEST rises                      4 to 4.1 us     4.05 (tt) [B]                 4.05 (tt) [A]      
+Strobe after TEST rises                      4 to 4.1 us     4.05 (tt) [B]                 4.05 (ss_cold) [A] 
+Margin at the strobe, VOUT less VTH          at least 8 mV   10.0 (ss_cold) [B]            10.0 (ss_hot) [A]  
 Kick on VTH in the whole circuit             at most 1.5 mV  0.666 (ff_cold) [B]           0.666 (ff_cold) [A]
-Comparator offset at 0.25 V, 3 sigma         within ±6 mV    -3.53 (tt) [A]                                   
-Comparator offset at 0.35 V, 3 sigma         within ±6 mV    3.21 (tt vin=0.35) [A]                           
+Comparator offset at 0.25 V, 3 sigma         within ±6 mV    -2.75 (tt) [A]                                   
+Comparator offset at 0.35 V, 3 sigma         within ±6 mV    -2.59 (tt vin=0.35) [A]                          
 Comparator decision for 2 mV                 at most 100 ns  19.4 (ss_hot vin=0.15) [A]                       
 Comparator decides both signs                at least 1      1.00 (tt vin=0.15) [A]                           
 Comparator held at FAIL while TEST is low    at least 1      1.00 (tt vin=0.15) [A]                           

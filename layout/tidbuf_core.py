@@ -3,7 +3,7 @@
 # Rows, bottom to top (finger width x length, fingers including dummies)
 #   fold1-5   MN5/MN6 fold sinks        3 x 8      5 rows of 6, ABBA BAAB ABBA BAAB ABBA
 #   cascn     MN4/MN3 fold cascodes     4 x 1      14, two-finger units ABBAAB
-#   mirror    MN22/MN23 | MK | M3 | MH  8 x 2, 6 ABBA | 4 x 0.25 | 11 x 0.25, 4 | 8 x 0.5, RH
+#   mirror    MN22/MN23 | MK | M3 | MH  8 x 2, 6 ABBA | 4 x 0.25 | 11 x 0.25, 4 | 6 x 0.5, 2, RH
 #   output    MP21/MP30 | MP24 | MI     4 x 0.5, 36 (1:7.5 in pairs) | 6.5 x 2, 4 | 2 x 2
 #   pairb     MP1/MP2                   10 x 2, 12, BAABBAABBA
 #   paira     MP0 | MP1/MP2             4 x 2, 4 | 10 x 2, 12, ABBAABBAAB
@@ -265,7 +265,7 @@ row("nmos", "right", CASCN_Y, [edge] + [units[u] for u in "ABBAAB"] + [edge],
 columns, gates = interdigitate("ABBA", {"A": "N2", "B": "V2"}, "VSS", {"A": "N2", "B": "N2"})
 mirror = dummies(2, 8, columns, gates, "VSS") + [
     segment(0.25, 4, "VSS SG", "V2"), segment(0.25, 11, "VSS VOUT VSS VOUT VSS", "V2 V2 V2 V2"),
-    segment(0.5, 8, "SH VDD", "SG")]
+    segment(0.5, 6, "SH VDD SH", "SG SG", bus=("bottom", 1))]
 positions, _ = row("nmos", X1 - span(mirror)[2] - 2.6, MIRROR_Y, mirror,
                    {"VSS": 1.0, "SG": 2.0, "N2": 3.0, "SH": 4.0, "V2": 5.0, "VOUT": 10.2},
                    {"N2": ("top", 0), "V2": ("bottom", 0), "SG": ("top", 1)}, wide=("VSS", "VOUT"))
@@ -277,11 +277,11 @@ rect("Metal1", MH_X + 0.95, MIRROR_Y + 0.2, MH_X + 1.53, NTAP_Y + 0.5)
 source_y = MIRROR_Y + 4.0
 rect("Metal1", MH_X - 0.45, source_y - 0.155, MH_X + 0.23, source_y + 0.155)
 via1(MH_X - 0.3, source_y)
-RH_X = MH_X + 2.4
-place("rhigh", {"w": "1u", "l": "1u", "b": 0}, RH_X, source_y + 0.28)
+RH_X = MH_X + 3.3
+place("rhigh", {"w": "1u", "l": "0.7u", "b": 0}, RH_X, source_y + 0.28)
 rect("Metal2", MH_X - 0.45, source_y - 0.3, RH_X + 0.95, source_y + 0.3)
 vout_y = MIRROR_Y + 10.2
-rect("Metal1", RH_X + 0.1, source_y + 1.43, RH_X + 0.9, vout_y + 0.3)
+rect("Metal1", RH_X + 0.1, source_y + 1.13, RH_X + 0.9, vout_y + 0.3)
 for dx in (0.25, 0.75):
     via1(RH_X + dx, source_y)
     via1(RH_X + dx, vout_y)
@@ -434,7 +434,7 @@ rect("TopMetal1", mini["CM2"], cm2_y - 1.05, CM2_X + 1.5, cm2_y + 1.05)
 reach[("CM2", mini["CM2"])].append(cm2_y)
 
 # Cm above the rows, anchored at its right edge; top plate on v1
-cm = 61.0
+cm = 68.0
 place("cmim", {"w": f"{cm:g}u", "l": f"{cm:g}u"}, 61.6 - cm, TOP_Y + 2.6)
 v1_y = TOP_Y + 8.5
 stack(vertical["V1"], v1_y, 1, 6)

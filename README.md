@@ -38,77 +38,99 @@ latches the result.
 
 ## Results
 
-The amplifier core (stage1, stage2, stage3, Ra, Ca and Cm) is drawn by
-layout/tidbuf_core.py and simulated as its Magic extraction with wiring
-capacitance. The bias, the transmission gates, the strobe buffer and the
-comparator stay schematics, with junction areas and estimated wire loads. A
-figure marked extracted ran the extracted core inside those schematics, and
-every such run printed core_extracted = 1. A figure marked model was
-measured from the real-number model's own run, after its parameters were
-fitted to the transistors of the same corner.
+The amplifier core (the three stages, Ra, Ca, Cm, Cm2, Ca2 and the range
+cell) is drawn by layout/tidbuf_core.py and simulated as its Magic
+extraction with wiring capacitance. The bias, the transmission gates, the
+strobe buffer and the comparator stay schematics, with junction areas and
+estimated wire loads. A figure marked extracted ran the extracted core
+inside those schematics, and every such run printed core_extracted = 1. A
+figure marked model was measured from the real-number model's own run,
+after its parameters were fitted to the transistors of the same corner.
 
 This table is a summary. doc/datasheet.rst lists every row with its model,
 schematic and extracted figures, each naming its run, and its curves.
 
 The figures come from `signoff run signoff/tidbuf.toml` of 2026-12-24 on
-commit 7ccae77, which ended SIGNOFF PASS with its five planted faults
-caught, and `signoff run signoff/tidbuf_core.toml` on the same commit, which
-ended SIGNOFF OPEN with only its two pending rows open. "Worst" is over the four
-corners (tt, ss_hot, ss_cold, ff_cold), the reference levels 0.15, 0.25 and
-0.35 V, and 150 and 50 pF where the row asks for them.
+commit e32a112, whose 59 rows were all met, and from `signoff run
+signoff/tidbuf_core.toml` on the same commit, which ended SIGNOFF OPEN with
+only its two pending rows open. Later commits change no circuit, deck or
+script that these runs read. "Worst" is over the four corners (tt, ss_hot,
+ss_cold, ff_cold), the reference levels 0.15, 0.25 and 0.35 V, and the loads
+where the row asks for them.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| DC open-loop gain at 0.25 V | at least 85 dB (stretch 95 dB) | 108.7 dB | ss_hot | extracted |
-| Gain at 0.15 and 0.35 V (project row) | at least 85 dB | 105.6 dB | ss_hot, 0.15 V | extracted |
-| Unity-gain frequency, 150 pF | at least 1.5 MHz | 2.18 MHz | ss_hot, 0.15 V | extracted |
-| Phase margin, 150 and 50 pF | at least 50 deg | 63.3 deg | ff_cold, 150 pF, 0.15 V | extracted |
-| Gain margin, 150 and 50 pF (project row) | at least 8 dB | 10.25 dB | ff_cold, 150 pF, 0.15 V | extracted |
-| Gain, UGF and PM at ff, 125 C, 1.08 and 1.32 V (project rows) | 85 dB, 1.5 MHz, 50 deg | 99.5 dB, 2.62 MHz, 60.4 deg | ff, 125 C | extracted |
-| Phase margin of the core alone (core_pm) | at least 50 deg | 63.4 deg | ff_cold, 150 pF | extracted |
-| Input-referred noise, 10 Hz to 100 kHz | at most 25 uVrms (stretch 15) | 16.9 uVrms | ss_hot | extracted |
-| 1% settling, rising 200 mV step | at most 4 us | 0.68 us | ss_hot | extracted |
-| 1% settling, falling 200 mV step | at most 4 us | 0.45 us | ss_hot | extracted |
-| 1% settling into 50 pF, either edge | at most 4 us | 0.46 us | ss_hot | extracted |
-| Start-up after the supply reaches 90% | at most 10 us | 1.39 us | ff_cold | extracted |
-| Buffer offset, 3 sigma of 30 samples | at most 6 mV | 1.43 mV | tt | extracted |
-| Comparator offset at 0.25 V, 3 sigma of 30 samples | at most 6 mV | 3.53 mV | tt | schematic |
-| Comparator offset at 0.35 V (project row) | at most 6 mV | 3.21 mV | tt | schematic |
-| Supply current, IREF excluded | at most 240 uA | 127.0 uA | tt | extracted |
+| DC open-loop gain at 0.25 V | at least 85 dB (stretch 95 dB) | 103.3 dB | ss_hot | extracted |
+| Gain at 0.15 and 0.35 V (project row) | at least 85 dB | 99.7 dB | ss_hot, 0.15 V | extracted |
+| Unity-gain frequency, 150 pF | at least 1.5 MHz | 2.14 MHz | ss_hot, 0.35 V | extracted |
+| Phase margin, 150 and 50 pF | at least 50 deg | 65.1 deg | ff_cold, 150 pF, 0.15 V | extracted |
+| Gain margin, 150 and 50 pF (project row) | at least 8 dB | 12.1 dB | ff_cold, 150 pF, 0.15 V | extracted |
+| Gain, UGF and PM at ff, 125 C, 1.08 and 1.32 V (project rows) | 85 dB, 1.5 MHz, 50 deg | 93.3 dB, 2.62 MHz, 64.0 deg | ff, 125 C | extracted |
+| Phase margin of the core alone (core_pm) | at least 50 deg | 65.2 deg | ff_cold, 150 pF | extracted |
+| Input-referred noise, 10 Hz to 100 kHz | at most 25 uVrms (stretch 15) | 20.1 uVrms | ss_hot | extracted |
+| 1% settling, rising 200 mV step | at most 4 us | 0.44 us | ss_hot | extracted |
+| 1% settling, falling 200 mV step | at most 4 us | 0.32 us | ss_hot | extracted |
+| 1% settling into 50 pF, either edge | at most 4 us | 0.33 us | ss_hot | extracted |
+| Overshoot of either edge, 150 and 50 pF (project rows) | at most 5% | 1.90% | ff_cold, 150 pF, rising | extracted |
+| Start-up after the supply reaches 90% | at most 10 us | 1.01 us | ss_cold | extracted |
+| Buffer offset, 3 sigma of 30 samples | at most 6 mV | 1.82 mV | tt | extracted |
+| Comparator offset at 0.25 V, 3 sigma of 30 samples | at most 6 mV | 2.75 mV | tt | schematic |
+| Comparator offset at 0.35 V (project row) | at most 6 mV | 2.59 mV | tt | schematic |
+| Supply current, IREF excluded | at most 240 uA | 185.9 uA | tt | extracted |
+| High range, gain (project row) | at least 85 dB | 100.0 dB | ss_hot, 0.15 V | extracted |
+| High range, unity-gain frequency with 500 pF (project row) | at least 0.4 MHz | 0.617 MHz | ss_hot, 0.35 V | extracted |
+| High range, phase margin with 150 and 500 pF (project row) | at least 50 deg | 77.3 deg | ss_hot, 500 pF, 0.15 V | extracted |
+| High range, gain margin with 150 and 500 pF (project row) | at least 8 dB | 18.7 dB | ff_cold, 500 pF, 0.15 V | extracted |
+| High range, 1% settling into 500 pF (project rows) | at most 4 us | 1.53 us | ss_hot, rising | extracted |
+| High range, overshoot into 500 pF (project row) | at most 5% | 0.0002% | ff_cold | extracted |
+| High range, start-up into 500 pF (project row) | at most 10 us | 2.09 us | ss_hot | extracted |
+| High range, noise (project row) | at most 25 uVrms | 20.2 uVrms | ss_hot | extracted |
+| High range, supply current (project row) | at most 240 uA | 185.9 uA | tt | extracted |
+| Move of VOUT when RANGE changes (project row) | at most 5 mV | 0.90 mV | ff_cold | extracted |
+| Back within 1 mV after RANGE changes (project row) | at most 4 us | 0 us | every corner | extracted |
 | Screen, PASS 10 mV below and not 10 mV above | 1 | 1 | every corner | extracted, sequencer co-simulated |
+| Screen margin, VOUT less VTH at the strobe (project row) | at least 8 mV | 10.01 mV | ss_hot | extracted, sequencer co-simulated |
 | Strobe after TEST rises | 4.0 to 4.1 us | 4.053 us | every corner | extracted, sequencer co-simulated |
 | Kick on VTH at the strobe | at most 1.5 mV | 0.68 mV | ff_cold, 0.35 V | schematic |
 | Transmission-gate on-resistance at 0.35 V | at most 2 kOhm | 0.63 kOhm | ss_cold | schematic |
 | Comparator decision for 2 mV | at most 100 ns | 19.4 ns | ss_hot | schematic |
 | Comparator held at FAIL while TEST is low | 1 | 1 | every corner | schematic |
-| Model unity-gain frequency against the transistors | at most 10% | 4.49% | ss_hot | model |
-| Model unity-gain frequency and phase margin, 150 pF | 1.5 MHz, 50 deg | 2.09 MHz, 64.1 deg | ss_hot, ff_cold | model |
-| Model 1% settling, either edge | at most 4 us | 0.385 us | ss_hot | model |
+| Model unity-gain frequency against the transistors | at most 10% | 2.79% | ss_hot | model |
+| Model unity-gain frequency and phase margin, 150 pF | 1.5 MHz, 50 deg | 2.09 MHz, 65.6 deg | ss_hot, ff_cold | model |
+| Model 1% settling, either edge | at most 4 us | 0.275 us | ss_hot | model |
 | Screen testbench around the model, failures (64 checks) | 0 | 0 | Icarus | RTL and model |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0 | Icarus | RTL |
 | Sequencer detailed-route violations | 0 | 0 | OpenROAD flow | routed |
 | Sequencer setup slack, 5% derate | at least 0 ns | 18.71 ns | slow corner | routed, RCX |
 | Sequencer hold slack, 5% derate | at least 0 ns | 0.200 ns | fast corner | routed, RCX |
 | Drawn core DRC errors, LVS | 0, match | 0, match | kit decks | layout |
-| Farthest N+ point from a substrate tie (LU.b) | at most 20 um | 9.70 um | core GDS | layout |
+| Farthest N+ point from a substrate tie (LU.b) | at most 20 um | 12.95 um | core GDS | layout |
 | Places under the wide-line space | 0 | 0 | core GDS | layout |
 
 The kick figure is the worst of the comparator bench (0.68 mV) and the whole
 circuit (0.67 mV). The noise figure is the buffer's own. It leaves out the
 noise of the IREF source, which the chip supplies. The stretch gain is met at
-every corner. The stretch noise of 15 uVrms is met at tt (12.8 uVrms) and the
-cold corners but missed at ss_hot, where the input pair and the load
-mirror's flicker noise dominate.
+every corner. The stretch noise of 15 uVrms is met at the cold corners only
+(15.4 uVrms at tt, 20.1 uVrms at ss_hot), because the load mirror now
+carries 6 uA.
+
+The planted faults were all caught in `signoff run signoff/tidbuf.toml` on
+commit 3834ee9, which has the same circuit: a cut strobe, the vbp mirror
+at a tenth (rejected at ss_hot and ss_cold), the tail with its width and
+length swapped (60 to 69 mV short at the strobe at every corner), a latch
+that TEST no longer clears, an early strobe in the sequencer, Cm2's switch
+on the wrong phase of RANGE (43.7 deg with 500 pF at ss_hot) and Cm at half
+its area (43.2 deg in the model's own run at ff_cold).
 
 The hold slack of the sequencer at the slow corner is 0.885 ns and the setup
 slack at the fast corner 19.21 ns. The model settles faster than the
-transistors (0.385 against 0.678 us at ss_hot), because it lacks the slow
-tail of the Ra-Ca doublet, so judge settling margin on the transistors.
+transistors (0.270 against 0.445 us at ss_hot), because it carries no state
+for the first stage's large-signal recovery, so judge settling margin on
+the transistors.
 
 The same benches also ran once at the crossings that the ranges allow beyond
-the four corners, where every figure was met. doc/crossings.rst holds that
-table, and doc/design_review.rst the review cases with the run that covers
-each.
+the four corners. doc/crossings.rst holds that table, and
+doc/design_review.rst the review cases with the run that covers each.
 
 signoff cannot take the last two figures as rows, because it accepts a
 command's figures only when the command reads the simulated netlist, and
@@ -116,7 +138,7 @@ this one measures the GDS. They stay on the pending list with a reason that
 starts with "tool:", and `make check-kit-rules` holds them in `make test`.
 
 What is not built yet stands in signoff/pending, which CI prints: the
-500 pF load range.
+screen of the high load range.
 
 ## Ports
 
