@@ -272,3 +272,23 @@ PCell race between fault builds
    same file in /tmp, and one build stopped with a missing file, which
    signoff counts as a fault not caught. `make layout` now gives KLayout a
    temporary folder inside the build.
+
+Overshoot at the fast and hot crossings
+   `make crossings` on commit 9a8ac37 found the rising overshoot into
+   150 pF above 5% at six of the eighteen crossings, worst 7.1% at ff,
+   125 C, 1.08 V with bcs passives. There the loop has 60 deg of phase
+   margin and the last part of the step is mostly its linear response, so
+   more output current did not help (8.8% with M30 at ten times MP21). Cm
+   went from 61 to 68 um a side (5.6 to 6.9 pF) and the helper's follower
+   from 8 to 12 um, which gave 3.7 to 4.2% at the worst crossings on
+   copies of their extracted runs. The unity-gain frequency at ss_hot fell
+   from 2.14 to 1.72 MHz as the price.
+
+Planted faults that the larger Cm hid
+   With Cm at 68 um, Cm at half its area left the model's phase margin at
+   51 deg, and Cm2's switch on the wrong phase left 50.7 deg with 500 pF,
+   so neither fault was caught. The Cm fault is now a third of the area
+   (40 x 40 um, 31 to 46 deg). Cm at a quarter of its area made the
+   transistor loop at ff_cold unstable and stopped the model bench, which
+   signoff would not count as a catch. The Cm2 fault is now held to
+   overshoot_high, where that part overshoots by 15 to 26% at every corner.
