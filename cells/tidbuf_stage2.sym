@@ -24,7 +24,7 @@ L 4 80 0 100 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=V2 dir=out}
 T {V2} 75 -6 0 1 0.2 0.2 {}
 L 4 -100 10 -80 10 {}
-B 5 -102.5 7.5 -97.5 12.5 {name=VBP dir=in}
-T {VBP} -75 4 0 0 0.2 0.2 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=VBN dir=in}
+T {VBN} -75 4 0 0 0.2 0.2 {}
 T {@symname} -80 45 0 0 0.2 0.2 {}
 T {@name} -80 -60 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ Design failures
 Each entry is a failure met while the circuit, its layout and its benches
 were designed, with its cause and the fix that is now in the circuit, layout,
 bench or script. Its figures come from single runs of the project's decks at
-the corner it names, made on 2026-12-24 with `signoff sim` or with ngspice on
+the corner it names, made on 2026-12-24 and 2026-12-25 with `signoff sim` or with ngspice on
 copies of the decks.
 
 Load-mirror pole near crossover
@@ -292,3 +292,50 @@ Planted faults that the larger Cm hid
    transistor loop at ff_cold unstable and stopped the model bench, which
    signoff would not count as a catch. The Cm2 fault is now held to
    overshoot_high, where that part overshoots by 15 to 26% at every corner.
+
+Second stage on VSS, v1 too low for the fold
+   With stage two turned into an NMOS common-source device (MN21, 4 x 1 um
+   at 14 uA), v1 sat one NMOS Vgs up, 0.34 V at tt and 0.24 V at ff,
+   125 C, below the fold node (0.22 V there). MN4 left saturation and the
+   gain at ff, 125 C, 0.15 V fell to 81.8 dB. MN21 is now W/L 2 at 20 uA
+   (8 x 4 um in four fingers), which puts v1 at 0.40 V at ff, 125 C and
+   0.50 V at ss, and the gain there back at 95 dB.
+
+Replica of v1 from a diode
+   The first replica of v1 was an NMOS diode fed by a copy of stage two's
+   bias. The copies' drains sat 0.3 V apart from the originals', and at
+   L = 8 um the sink still changes its current by 8% over that drop, so
+   V1REP sat 8 to 42 mV from v1 over the corners and the range change
+   moved VOUT by 9 to 13 mV. The replica is now a loop: a copy of stage two
+   whose own v2 node (VZ) is held near v2 by a copy of one M3 finger, so
+   every copy sees its original's drain voltage. V1REP now sits within
+   1.4 to 4.2 mV of v1. The loop's first cut saturated with VZ at 10 mV,
+   because its diode carried more than its feed at v1's level; the diode
+   is now a copy of one MN21 finger. A 110 kOhm bar between V1REP and the
+   hold keeps Cm2 out of the loop, which otherwise put a pole near 0.6 MHz
+   under its crossover.
+
+Slow tail of the coupling capacitor
+   M30's gate takes v1 through Cc and its bias through RB. With RB at
+   2.2 MOhm the capacitor charged with a 9 us time constant after power-up,
+   so 15 us after the supply M30 still drew more than its share and v2 sat
+   40 to 55 mV above its settled level. Ca2, held at a replica of v2's
+   settled level, then moved VOUT by up to 12.8 mV when RANGE rose. RB is
+   now 1.1 MOhm (corner near 30 kHz), and Ca2 now follows RAC itself through
+   220 kOhm in the low range instead of a replica, so it joins at RAC's
+   level whatever the output stage is doing. 0.55 MOhm settled faster but
+   let the rising step overshoot by 6.8% at ss_hot.
+
+Rising overshoot with the coupled output device
+   With M30 coupled through Cc, the rising step into 150 pF overshot by
+   6.7% at ss_hot, and by 6.6% into 500 pF in the high range. Neither RB,
+   Cc nor the helper's strength moved it much (a weaker helper made it
+   worse). Stage two at twice its current (about 20 uA, MN21 8 x 4 um)
+   gave 3.2% and 1.6%.
+
+Charge from the Cm2 switch at a low v1
+   The Cm2 switch (32 um NMOS and PMOS) was sized for v1 near 0.76 V. With
+   v1 at 0.45 V the NMOS side is the stronger, its channel charge no longer
+   cancels the PMOS side's, and RANGE rising moved VOUT by 4.8 mV at
+   ss_cold. Both halves are now 8 um (on-resistance still below 1 kOhm),
+   and the worst move is 3.7 mV.

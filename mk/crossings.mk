@@ -16,9 +16,9 @@ crossings: all
 	signoff sim -j $(CROSSINGS_JOBS) --out build/crossings/blocks $(CROSSINGS_CONFIG) \
 	  loop settle startup tgate_ron strobe_edge comp_resolve --corner $(CROSSINGS_CORNERS)
 	signoff sim -j 1 --out build/crossings/screen $(CROSSINGS_CONFIG) screen --corner $(CROSSINGS_SCREEN_CORNER)
-	$(PYTHON) tools/crossings_table.py build/crossings/blocks/spec/values.csv > build/crossings/blocks.rst
-	$(PYTHON) tools/crossings_table.py --high build/crossings/blocks/spec/values.csv > build/crossings/high.rst
-	$(PYTHON) tools/crossings_table.py build/crossings/screen/spec/values.csv > build/crossings/screen.rst
+	$(PYTHON) tools/crossings_table.py --run "make crossings" build/crossings/blocks/spec/values.csv > build/crossings/blocks.rst
+	$(PYTHON) tools/crossings_table.py --run "make crossings" --high build/crossings/blocks/spec/values.csv > build/crossings/high.rst
+	$(PYTHON) tools/crossings_table.py --run "make crossings" build/crossings/screen/spec/values.csv > build/crossings/screen.rst
 	@echo "crossings: tables in build/crossings/blocks.rst, high.rst and screen.rst"
 
 # Check the table script

@@ -1,17 +1,8 @@
-* tidbuf amplifier core
+* tidbuf core
 .subckt tidbuf_core VDD VSS INP INM VOUT VBN VBNC VBP VBPC RANGE
-* first stage
 xstage1 VDD VSS INP INM v1 VBN VBNC VBP VBPC tidbuf_stage1
-
-* second stage
-xstage2 VDD VSS v1 v2 VBP tidbuf_stage2
-
-* output stage and its rising-slew helper
-xstage3 VDD VSS v1 v2 VOUT VBP tidbuf_stage3
-
-* compensation, both load ranges
+xstage2 VDD VSS v1 v2 VBN tidbuf_stage2
+xstage3 VDD VSS v1 v2 VOUT VBN VBP vb30 tidbuf_stage3
 xiac VSS v1 v2 VOUT rac cm2 ca2 tidbuf_iac
-
-* range switches and the levels that hold the off plates
-xrange VDD VSS RANGE VBP v1 rac cm2 ca2 tidbuf_range
+xrange VDD VSS RANGE VBN vb30 v1 rac cm2 ca2 v1rep tidbuf_range
 .ends

@@ -1,5 +1,6 @@
 # Crossing table tests
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -7,10 +8,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "tools" / "crossings_table.py"
 CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT / "tools"))
+
+import source_digest  # noqa: E402
 
 
-def run(path, *options):
-    return subprocess.run([sys.executable, str(SCRIPT), str(path), *options], capture_output=True, text=True, timeout=60)
+def run(path, *options, name="make crossings"):
+    return subprocess.run([sys.executable, str(SCRIPT), str(path), "--run", name, *options],
+                          capture_output=True, text=True, timeout=60)
 
 
 # Read the cells of one table row, by its first cell
@@ -39,6 +44,24 @@ def test_worst_of_each_row_at_each_corner():
     assert cells(done.stdout, "Corner") == ["Gain, 0.25 V (dB)", "PM (deg)", "Start-up (us)"]
     assert cells(done.stdout, "tt") == ["110.5", "55.5", "1.25"]
     assert cells(done.stdout, "ff_hot") == ["", "48.5", "3.5"]
+
+
+def test_caption_names_the_sources():
+    print("crossings_table: caption of the table", file=sys.stderr)
+    before = source_digest.digest()
+    done = run(CASES / "crossings_values.csv")
+    assert done.returncode == 0, done.stderr
+    caption = done.stdout.splitlines()[0]
+    match = re.fullmatch(r"\.\. list-table:: make crossings on sources ([0-9a-f]{12}), (\d{4}-\d\d-\d\d)", caption)
+    assert match, caption
+    assert match[1] in (before, source_digest.digest())
+
+
+def test_run_named_by_commit_fails():
+    done = run(CASES / "crossings_values.csv", name="make crossings on commit e32a112")
+    assert done.returncode != 0
+    assert not done.stdout
+    assert "already names its sources" in done.stderr, done.stderr
 
 
 def test_worst_in_both_orders(tmp_path):

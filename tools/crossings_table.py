@@ -6,6 +6,8 @@ import csv
 import math
 import sys
 
+import source_digest
+
 # Columns as (row, heading, worst): the worst of a row is its least or greatest value
 COLUMNS = [
     ("gain_levels", "Gain, 0.15 and 0.35 V (dB)", min),
@@ -79,10 +81,10 @@ def read_values(path, columns=COLUMNS):
     return corners, values
 
 
-# Format one reStructuredText list table
-def format_table(corners, values, columns=COLUMNS):
+# Format one reStructuredText list table, captioned with the run
+def format_table(corners, values, label, columns=COLUMNS):
     columns = [column for column in columns if any((corner, column[0]) in values for corner in corners)]
-    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Corner"]
+    lines = [f".. list-table:: {label}", "   :header-rows: 1", "", "   * - Corner"]
     lines += [f"     - {heading}" for _, heading, _ in columns]
     for corner in corners:
         lines.append(f"   * - {corner}")
@@ -95,16 +97,18 @@ def format_table(corners, values, columns=COLUMNS):
 def main():
     parser = argparse.ArgumentParser(description="Table of the worst figure of each crossing row at each corner")
     parser.add_argument("values", help="spec/values.csv of a signoff sim run")
+    parser.add_argument("--run", required=True, help="the command that made the values, such as \"make crossings\"")
     parser.add_argument("--high", action="store_true", help="tabulate the rows of the high load range")
     arguments = parser.parse_args()
     columns = HIGH_COLUMNS if arguments.high else COLUMNS
     try:
         corners, values = read_values(arguments.values, columns)
-    except TableError as error:
+        label = source_digest.run_label(arguments.run)
+    except (TableError, source_digest.DigestError, OSError) as error:
         print(f"crossings_table: {error}", file=sys.stderr)
         sys.exit(1)
-    print(f"crossings_table: {len(corners)} corners, {len(values)} figures", file=sys.stderr)
-    sys.stdout.write(format_table(corners, values, columns))
+    print(f"crossings_table: {len(corners)} corners, {len(values)} figures, {label}", file=sys.stderr)
+    sys.stdout.write(format_table(corners, values, label, columns))
 
 
 if __name__ == "__main__":

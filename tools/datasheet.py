@@ -8,6 +8,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import source_digest
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGURATIONS = ["signoff/tidbuf.limits.toml", "signoff/tidbuf.toml", "signoff/tidbuf_core.limits.toml", "signoff/tidbuf_core.toml"]
 CORE_BENCHES = ["loop", "noise", "settle", "startup", "offset", "iq", "screen", "range", "model"]
@@ -93,6 +95,12 @@ LAYOUT = [
 
 STRETCH = {"gain": "gain_stretch", "noise": "noise_stretch"}
 
+# Curves at 0.25 V, RANGE low and 150 pF
+CURVE_SETTINGS = {"cload": 150e-12, "range": 0, "vref": 0.25}
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+CURVE_BAND = (10, 100e6)
+LOADSTEP_CORNERS = ["tt", "ss_hot"]
+
 
 class SheetError(Exception):
     pass
@@ -104,6 +112,17 @@ def read_specs():
         for spec in tomllib.loads((ROOT / name).read_text()).get("spec", []):
             specs[spec["name"]] = spec
     return specs
+
+
+def read_corners():
+    corners = []
+    for name in CONFIGURATIONS:
+        for corner in tomllib.loads((ROOT / name).read_text()).get("corner", []):
+            if corner["name"] not in corners:
+                corners.append(corner["name"])
+    if not corners:
+        raise SheetError("no configuration names a corner")
+    return corners
 
 
 def read_pending():
@@ -294,9 +313,14 @@ def results(specs, runs, pending):
 def read_columns(path, count):
     if not path.is_file():
         raise SheetError(f"{path} is missing")
-    rows = [[float(x) for x in line.split()] for line in path.read_text().splitlines() if line.strip()]
+    try:
+        rows = [[float(x) for x in line.split()] for line in path.read_text().splitlines() if line.strip()]
+    except ValueError:
+        raise SheetError(f"{path} holds a line that is not numeric") from None
     if len(rows) < 2 or any(len(row) != count for row in rows):
         raise SheetError(f"{path} does not hold {count} columns")
+    if not all(math.isfinite(value) for row in rows for value in row):
+        raise SheetError(f"{path} holds a non-finite value")
     return list(zip(*rows))
 
 
@@ -365,6 +389,108 @@ def plot_step(plt, run, out, span=2.5e-6):
     plt.close(figure)
 
 
+def spice_number(text):
+    lower = text.lower()
+    for suffix in sorted(SUFFIXES, key=len, reverse=True):
+        if lower.endswith(suffix):
+            lower, scale = lower[:-len(suffix)], SUFFIXES[suffix]
+            break
+    else:
+        scale = 1
+    try:
+        return float(lower) * scale
+    except ValueError:
+        return None
+
+
+# Find a bench's run at a corner with the curves' settings
+# signoff names a run's folder by its corner and then each parameter that the
+# row sets with its value (tt_cload_150p, or tt_range_1.0 from --at). A folder
+# that sets nothing else runs at the decks' defaults of 0.25 V, RANGE low and
+# 150 pF.
+def curve_folder(run, bench, corner, settings=CURVE_SETTINGS):
+    folder = run / "spec" / bench
+    if not folder.is_dir():
+        raise SheetError(f"{folder} is missing")
+    found = []
+    for path in folder.iterdir():
+        if not path.is_dir() or not (path.name == corner or path.name.startswith(corner + "_")):
+            continue
+        words = path.name[len(corner) + 1:].split("_") if path.name != corner else []
+        pairs = [(key, spice_number(value)) for key, value in zip(words[::2], words[1::2])]
+        if len(words) % 2 == 0 and all(key in settings and value is not None and math.isclose(value, settings[key], abs_tol=1e-18)
+                                       for key, value in pairs):
+            found.append(path)
+    if not found:
+        wanted = ", ".join(f"{key}={value:g}" for key, value in settings.items())
+        raise SheetError(f"{folder} holds no run at {corner} with {wanted}")
+    return min(found, key=lambda path: (len(path.name), path.name))
+
+
+# Read a complex response over the datasheet's band
+def response(path):
+    import numpy as np
+    frequency, real, imaginary = (np.array(column) for column in read_columns(path, 3))
+    if np.any(np.diff(frequency) <= 0):
+        raise SheetError(f"{path} frequencies do not rise")
+    low, high = CURVE_BAND
+    if frequency[0] > low * (1 + 1e-3) or frequency[-1] < high * (1 - 1e-3):
+        raise SheetError(f"{path} runs from {frequency[0]:g} to {frequency[-1]:g} Hz, short of {low:g} to {high:g} Hz")
+    shown = (frequency >= low * (1 - 1e-3)) & (frequency <= high * (1 + 1e-3))
+    magnitude = np.hypot(real[shown], imaginary[shown])
+    if np.any(magnitude <= 0):
+        raise SheetError(f"{path} holds a zero response")
+    return frequency[shown], magnitude
+
+
+def plot_response(plt, run, bench, corners, out):
+    import numpy as np
+    figure, axis = plt.subplots(figsize=(5.5, 3.4))
+    curves = {}
+    for corner in corners:
+        frequency, magnitude = response(curve_folder(run, bench, corner) / f"{bench}.txt")
+        if bench == "psrr":
+            curves[corner] = (frequency, 20 * np.log10(magnitude))
+            axis.semilogx(*curves[corner], label=corner)
+        else:
+            curves[corner] = (frequency, magnitude)
+            axis.loglog(*curves[corner], label=corner)
+    axis.set_xlim(*CURVE_BAND)
+    axis.set_title("RANGE low, 150 pF, 0.25 V", fontsize=8)
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("VOUT over the supply (dB)" if bench == "psrr" else "Output impedance (Ohm)")
+    axis.grid(True, which="major", linewidth=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+    return curves
+
+
+def plot_loadstep(plt, run, out):
+    import numpy as np
+    figure, axis = plt.subplots(figsize=(6.5, 3.2))
+    curves = {}
+    for corner in LOADSTEP_CORNERS:
+        path = curve_folder(run, "loadstep", corner) / "loadstep.txt"
+        time, output = (np.array(column) for column in read_columns(path, 2))
+        if np.any(np.diff(time) <= 0):
+            raise SheetError(f"{path} times do not rise")
+
+        # Refer VOUT to its first sample, the operating point before any load
+        curves[corner] = (time * 1e6, (output - output[0]) * 1e3)
+        axis.plot(*curves[corner], linewidth=0.8, label=f"{corner}, level {output[0] * 1e3:.1f} mV")
+    axis.set_title("100 uA sourced, then sunk, 150 pF, 0.25 V", fontsize=8)
+    axis.set_xlabel("Time (us)")
+    axis.set_ylabel("VOUT less its level (mV)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+    return curves
+
+
 def plot_screen(plt, run, out):
     columns = read_columns(run / "spec" / "screen" / "tt" / "screen.txt", 8)
     time = [t * 1e6 for t in columns[0]]
@@ -386,20 +512,35 @@ def plot_screen(plt, run, out):
 def main():
     parser = argparse.ArgumentParser(description="Type out the datasheet's tables and draw its plots from named runs")
     parser.add_argument("--extracted", type=Path, required=True, help="output folder of `signoff run signoff/tidbuf.toml`")
-    parser.add_argument("--extracted-name", required=True)
+    parser.add_argument("--extracted-name", required=True, help="the command of that run, which the label stamps with the sources")
     parser.add_argument("--schematic", type=Path, required=True, help="output folder of `signoff sim --schematic` on the core's benches")
     parser.add_argument("--schematic-name", required=True)
     parser.add_argument("--core", type=Path, required=True, help="output folder of `signoff run signoff/tidbuf_core.toml`")
     parser.add_argument("--core-name", required=True)
+    parser.add_argument("--psrr", type=Path, help="output folder of a run of the psrr bench at every corner")
+    parser.add_argument("--zout", type=Path, help="output folder of a run of the zout bench at every corner")
+    parser.add_argument("--loadstep", type=Path, help="output folder of a run of the loadstep bench at tt and ss_hot")
+    parser.add_argument("--curves-name", help="the command of the runs of psrr, zout and loadstep")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     arguments = parser.parse_args()
+    curves = {"psrr": arguments.psrr, "zout": arguments.zout, "loadstep": arguments.loadstep}
+    if any(curves.values()) != bool(arguments.curves_name):
+        parser.error("--curves-name goes with --psrr, --zout or --loadstep, and they with it")
 
     try:
+        # Stamp every run with the sources of this tree
+        sources = source_digest.digest()
+        print(f"datasheet: labelling the runs with sources {sources}", file=sys.stderr)
         runs = {
-            "extracted": {"label": "A", "name": arguments.extracted_name, "values": read_values(arguments.extracted)},
-            "schematic": {"label": "B", "name": arguments.schematic_name, "values": read_values(arguments.schematic)},
-            "core": {"label": "C", "name": arguments.core_name, "values": read_values(arguments.core)},
+            "extracted": {"label": "A", "name": source_digest.run_label(arguments.extracted_name, sources),
+                          "values": read_values(arguments.extracted)},
+            "schematic": {"label": "B", "name": source_digest.run_label(arguments.schematic_name, sources),
+                          "values": read_values(arguments.schematic)},
+            "core": {"label": "C", "name": source_digest.run_label(arguments.core_name, sources),
+                     "values": read_values(arguments.core)},
         }
+        if arguments.curves_name:
+            runs["curves"] = {"label": "D", "name": source_digest.run_label(arguments.curves_name, sources)}
         print(f"datasheet: {check_extracted(arguments.extracted, 1)} core runs of [A] were extractions", file=sys.stderr)
         print(f"datasheet: {check_extracted(arguments.schematic, 0)} core runs of [B] were schematics", file=sys.stderr)
         specs = read_specs()
@@ -412,12 +553,22 @@ def main():
         plot_loop(plt, arguments.extracted, pm_worst[1], arguments.out / "datasheet_loop.png")
         plot_step(plt, arguments.extracted, arguments.out / "datasheet_step.png")
         plot_screen(plt, arguments.extracted, arguments.out / "datasheet_screen.png")
-    except (SheetError, OSError, KeyError) as error:
+        plots = 3
+
+        # Draw the curves of [D]
+        for bench in ("psrr", "zout"):
+            if curves[bench]:
+                plot_response(plt, curves[bench], bench, read_corners(), arguments.out / f"datasheet_{bench}.png")
+                plots += 1
+        if curves["loadstep"]:
+            plot_loadstep(plt, curves["loadstep"], arguments.out / "datasheet_loadstep.png")
+            plots += 1
+    except (SheetError, source_digest.DigestError, OSError, KeyError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         sys.exit(1)
 
     (arguments.out / "datasheet_tables.rst").write_text(text)
-    print(f"datasheet: wrote {arguments.out / 'datasheet_tables.rst'} and three plots", file=sys.stderr)
+    print(f"datasheet: wrote {arguments.out / 'datasheet_tables.rst'} and {plots} plots", file=sys.stderr)
 
 
 if __name__ == "__main__":
