@@ -26,11 +26,12 @@ current into VOUT so that v1 barely
 moves and the output does not
 overshoot when the slew ends (20 to
 25% into 150 pF without it)} 1480 -180 0 0 0.2 0.2 {layer=8}
-T {about 1.3 kOhm (typical) of degeneration,
+T {about 4.4 kOhm (typical) of degeneration,
 limits the helper's gm so the inner
 Miller loop stays stable while it
-conducts (undegenerated it rang at
-30 MHz at ff_cold with 50 pF)} 1600 -20 0 0 0.2 0.2 {layer=8}
+conducts, also under a held load
+beyond M30's current (1.3 kOhm left
+a limit cycle at ss_cold, 100 uA)} 1600 -20 0 0 0.2 0.2 {layer=8}
 T {1 uA, pulls SG up once MK
 carries less, that is once M3
 is below about 10 uA} 1900 -185 0 0 0.2 0.2 {layer=8}
@@ -103,7 +104,7 @@ C {ipin.sym} 60 -120 0 0 {name=p5 lab=V2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -80 0 0 {name=MP30 l=0.5u w=120u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 80 0 0 {name=MN3 l=0.25u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -60 0 1 {name=MH l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} 1500 20 0 0 {name=RH w=1u l=0.7u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1500 20 0 0 {name=RH w=1u l=3u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -130 0 0 {name=MI l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 100 0 0 {name=MK l=0.25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 860 -110 0 0 {name=CC model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
