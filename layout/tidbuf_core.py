@@ -1,22 +1,23 @@
 # tidbuf_core layout
 #
 # Rows, bottom to top (finger width x length, fingers including dummies)
+#   sinks1-9  MR24, MNR, MN24 on VBN     3 x 8      9 rows of 6 or fewer, taps every 4 or 5 rows
 #   fold1-5   MN5/MN6 fold sinks        3 x 8      5 rows of 6, ABBA BAAB ABBA BAAB ABBA
 #   cascn     MN4/MN3 fold cascodes     4 x 1      14, two-finger units ABBAAB
-#   mirror    MN22/MN23 | MK | M3 | MH  8 x 2, 6 ABBA | 4 x 0.25 | 11 x 0.25, 4 | 6 x 0.5, 2, RH
-#   output    MP21/MP30 | MP24 | MI     4 x 0.5, 36 (1:7.5 in pairs) | 6.5 x 2, 4 | 2 x 2
+#   mirror    RH, MH | MK | MN3 | MN21  6 x 0.5, 2 | 4 x 0.25 | 4 x 0.25, 10 | 2 x 4, 6
+#   output    MI | MPR/MP30 | MP22/MP23 2 x 2 | 4 x 0.5, 36 (1:7.5 in pairs) | 4 x 1, 10 ABBA
 #   pairb     MP1/MP2                   10 x 2, 12, BAABBAABBA
 #   paira     MP0 | MP1/MP2             4 x 2, 4 | 10 x 2, 12, ABBAABBAAB
 #   cascp     MP5/MP6 load cascodes     8 x 1, 8, ABBAAB
 #   load      MP3/MP4 load mirror       8 x 3, 8, ABBAAB
 # Column right of the channel, in line with the rows
-#   mirror    MIN | MR22/MR23 | MR3     replicas of stage two and three
-#   output    MR24 | MR21 | MR30 | MIP
-#   switch    MS1N, MH1N under MS1P, MH1P (own NWell on CM2)
+#   mirror    MIN | MR21/MRD | MRZ      replica of stage two and its hold level
+#   output    MRS | MR22/MR23 | MIP
+#   switch    MS1N, MH1N under MS1P, MH1P (own NWell on CM2), XRH1 beside them
 # Metal1 runs vertically in the channels, Metal2 horizontally over the rows.
-# XCR sits under the column, Ra, Ca, Ca2 and the Ca2 switch right of it, Cm2
-# above them and Cm above the rows. This script also writes
-# doc/tidbuf_core_layout.png.
+# Right of the column: Ra, Ca and Ca2 at the bottom, the XRB string and XRT
+# above them, then XCC and XCZ, and Cm2 at the top. Cm sits above the rows.
+# This script also writes doc/tidbuf_core_layout.png.
 
 import os
 
@@ -81,6 +82,10 @@ def stack(x, y, low, high):
             via_array(["", "Via1", "Via2", "Via3", "Via4"][level], x, y, 0.19, 0.41)
 
 
+def net_label(name, net, x, y):
+    top.shapes(layer[name + ".text"]).insert(pya.DText(net, pya.DTrans(snap(x), snap(y))))
+
+
 def interdigitate(fingers, drain, source, gate, first="drain"):
     # Alternate drain and source columns, each drain shared within one device
     columns = []
@@ -124,10 +129,16 @@ def span(segments):
     return widths, gaps, sum(widths) + sum(gaps)
 
 
+def sinks(pattern, drain):
+    # VBN sinks in two-finger units between VSS columns
+    columns, gates = interdigitate(pattern, drain, "VSS", {device: "VBN" for device in drain}, first="source")
+    return dummies(8, 3, columns, gates, "VSS")
+
+
 # Fold sinks set the width of the rows
 X0 = 17.4
-sinks = {"A": "FOLDA", "B": "FOLDB"}
-FOLD = [dummies(8, 3, *interdigitate(pattern, sinks, "VSS", {"A": "VBN", "B": "VBN"}), "VSS")
+folds = {"A": "FOLDA", "B": "FOLDB"}
+FOLD = [dummies(8, 3, *interdigitate(pattern, folds, "VSS", {"A": "VBN", "B": "VBN"}), "VSS")
         for pattern in ("ABBA", "BAAB", "ABBA", "BAAB", "ABBA")]
 X1 = X0 + span(FOLD[0])[2]
 
@@ -137,17 +148,17 @@ vertical = {"VDD": 1.0, "VSS": 1.0}
 for index, net in enumerate(LEFT):
     vertical[net] = 3.0 + 1.2 * index
 
-# Right channel, VOUT three tracks from v1 and v2
-for index, net in enumerate(["V1", "V2", "N2", "SG", "VOUT"]):
+# Right channel, VOUT at the far end from v1 and v2
+for index, net in enumerate(["V1", "V2", "N2", "SG", "VB30", "VOUT"]):
     vertical[net] = X1 + 1.5 + 1.5 * index
-vertical["TAIL"] = X0 + 41.98  # just right of the pair rows
 XC0 = vertical["VOUT"] + 1.7
 
 # Column channel right of the column devices
 mini = {}
-for index, net in enumerate(["RANGEB", "RANGE", "V1REP", "V2REP", "N2R", "CM2"]):
-    mini[net] = XC0 + 11.2 + 1.2 * index
+for index, net in enumerate(["RANGEB", "RANGE", "V1REP", "N2R", "VZ", "V1H", "CM2"]):
+    mini[net] = XC0 + 14.0 + 1.2 * index
 mini["VSS"] = mini["CM2"] + 1.4
+XR0 = mini["VSS"] + 1.5
 WIDTH = {vertical["VDD"]: 2.0, vertical["VOUT"]: 1.0, mini["VSS"]: 0.8}
 reach = {}
 
@@ -161,7 +172,8 @@ def connect(net, x, y, channel=vertical, half=0.2):
     end = 0.55 if thick else 0.2
     rect("Metal2", min(x, vx) - end, y - half, max(x, vx) + end, y + half)
     for dx in ((-0.3, 0.3) if thick else (0,)):
-        via1(vx + dx, y)
+        for dy in ((-0.25, 0.25) if thick and half > 0.45 else (0,)):
+            via1(vx + dx, y + dy)
     reach.setdefault((net, vx), []).append(y)
 
 
@@ -182,7 +194,7 @@ def row(device, x, y, segments, tracks, buses, channel=vertical, wide=()):
         pitch = l + 0.38
 
         # Drop a via from every column onto its net's track
-        # A track above a narrow device is reached by a Metal1 stub on the column.
+        # A track above or below a narrow device is reached by a Metal1 stub on the column.
         for i, net in enumerate(columns):
             if net not in tracks:
                 continue
@@ -190,6 +202,8 @@ def row(device, x, y, segments, tracks, buses, channel=vertical, wide=()):
             ty = y + tracks[net]
             if tracks[net] > w - 0.16:
                 rect("Metal1", cx - 0.08, y + w - 0.1, cx + 0.08, ty)
+            elif tracks[net] < 0.16:
+                rect("Metal1", cx - 0.08, ty, cx + 0.08, y + 0.1)
             rect("Metal1", cx - 0.115, ty - 0.155, cx + 0.115, ty + 0.155)
             via1(cx, ty)
             lines.setdefault((net, ty), []).append(cx)
@@ -225,7 +239,7 @@ def row(device, x, y, segments, tracks, buses, channel=vertical, wide=()):
 
     # Run each track and bus along its vias and on to the channel
     for (net, ly), xs in lines.items():
-        half = 0.3 if net in wide else 0.2
+        half = 0.5 if net in wide else 0.2
         rect("Metal2", min(xs) - 0.2, ly - half, max(xs) + 0.2, ly + half)
         if net in channel:
             connect(net, min(xs) if channel[net] < min(xs) else max(xs), ly, channel, half)
@@ -244,12 +258,31 @@ def tap(device, x1, x2, y, net=None, channel=vertical):
         connect(net, x1 + 0.3, y + 0.5, channel)
 
 
+def bar(x, y, length):
+    # Lay an rhigh bar along x, body from (x, y) to (x + length, y + 0.5)
+    place("rhigh", {"w": "0.5u", "l": f"{length:g}u", "b": 0}, x, y + 0.5, rotation=3)
+    return x - 0.28, x + length + 0.28, y + 0.25
+
+
 # Row heights
-FOLD_Y = (3.0, 8.0, 13.0, 18.0, 23.0)
-CASCN_Y, MIRROR_Y, OUTPUT_Y = 29.5, 35.5, 51.5
-PAIRB_Y, PAIRA_Y, CASCP_Y, LOAD_Y = 59.3, 73.7, 85.0, 94.7
-PTAP_Y, NTAP_Y, TOP_Y = 47.3, 49.3, 104.0
-SWITCH_Y = 61.2
+SINK_Y = (3.0, 8.0, 13.0, 18.0, 23.0, 29.9, 34.9, 39.9, 44.9)
+FOLD_Y = (51.8, 56.8, 61.8, 66.8, 71.8)
+SINK_TAP_Y = (0.3, 27.2, 49.1, 76.0)
+CASCN_Y, MIRROR_Y = 78.3, 84.3
+PTAP_Y = MIRROR_Y + 7.4
+NTAP_Y = PTAP_Y + 2.0
+OUTPUT_Y = NTAP_Y + 3.6
+PAIRB_Y = OUTPUT_Y + 7.8
+PAIRA_Y, CASCP_Y, LOAD_Y, TOP_Y = PAIRB_Y + 14.4, PAIRB_Y + 25.7, PAIRB_Y + 35.4, PAIRB_Y + 44.7
+SWITCH_Y = OUTPUT_Y + 9.7
+
+# VBN sinks of stage two, stage three's bias and the replica
+SINKS = [sinks("EEE", {"E": "VZ"}), sinks("DDEE", {"D": "VB30", "E": "VZ"}),
+         sinks("DDDD", {"D": "VB30"}), sinks("DDDD", {"D": "VB30"})] + [sinks("CCCC", {"C": "V2"})] * 5
+sink_channel = dict(vertical, VZ=mini["VZ"])
+for y, segments in zip(SINK_Y, SINKS):
+    row("nmos", "left", y, segments, {"V2": 0.55, "VB30": 0.55, "VSS": 1.5, "VZ": 2.45},
+        {"VBN": ("bottom", 0)}, sink_channel)
 
 # Fold sinks, common-centroid in every row
 for y, segments in zip(FOLD_Y, FOLD):
@@ -261,40 +294,73 @@ edge = segment(1, 4, "VSS VSS", "-", dummy=True)
 row("nmos", "right", CASCN_Y, [edge] + [units[u] for u in "ABBAAB"] + [edge],
     {"VSS": 0.45, "FOLDA": 1.225, "V1": 2.0, "MIR": 2.775, "FOLDB": 3.55}, {"VBNC": ("bottom", 0)})
 
-# Stage-two mirror, M3 with its copy MK, and the slew helper MH
-columns, gates = interdigitate("ABBA", {"A": "N2", "B": "V2"}, "VSS", {"A": "N2", "B": "N2"})
-mirror = dummies(2, 8, columns, gates, "VSS") + [
-    segment(0.25, 4, "VSS SG", "V2"), segment(0.25, 11, "VSS VOUT VSS VOUT VSS", "V2 V2 V2 V2"),
-    segment(0.5, 6, "SH VDD SH", "SG SG", bus=("bottom", 1))]
-positions, _ = row("nmos", X1 - span(mirror)[2] - 2.6, MIRROR_Y, mirror,
-                   {"VSS": 1.0, "SG": 2.0, "N2": 3.0, "SH": 4.0, "V2": 5.0, "VOUT": 10.2},
-                   {"N2": ("top", 0), "V2": ("bottom", 0), "SG": ("top", 1)}, wide=("VSS", "VOUT"))
-MH_X = positions[-1]
+# Slew helper MH, MK, output sink MN3 and stage two's input MN21
+# MN21 sits at the channel end so that its v1 bus reaches the channel without
+# passing the VOUT drains. MH keeps its drains outside to strap them up to VDD.
+RH_L = 3.0
+helper_source = 4.26
+columns, gates = interdigitate("AAAA", {"A": "N2"}, "VSS", {"A": "V1"}, first="source")
+mirror = [segment(0.5, 6, "VDD SH VDD", "SG SG", bus=("top", 0)), segment(0.25, 4, "VSS SG", "V2"),
+          segment(0.25, 4, " ".join(["VSS", "VOUT"] * 5 + ["VSS"]), " ".join(["V2"] * 10))]
+mirror += dummies(4, 2, columns, gates, "VSS")
+mirror_channel = {net: x for net, x in vertical.items() if net != "VOUT"}
+mirror_tracks = {"VSS": 0.5, "N2": 1.5, "VOUT": 3.0, "SH": helper_source - 0.21}
+positions, _ = row("nmos", "right", MIRROR_Y, mirror, mirror_tracks, {"V1": ("bottom", 0), "V2": ("top", 1)},
+                   mirror_channel, wide=("VSS", "VOUT"))
+MH_X, MK_X, MN3_X = positions[:3]
 
-# Helper drain straight up to the VDD tie, degeneration RH to VOUT
-# MH and RH carry up to 250 uA while the output slews up, so their joints get two vias.
-rect("Metal1", MH_X + 0.95, MIRROR_Y + 0.2, MH_X + 1.53, NTAP_Y + 0.5)
-source_y = MIRROR_Y + 4.0
-rect("Metal1", MH_X - 0.45, source_y - 0.155, MH_X + 0.23, source_y + 0.155)
-via1(MH_X - 0.3, source_y)
-RH_X = MH_X + 3.3
-place("rhigh", {"w": "1u", "l": "0.7u", "b": 0}, RH_X, source_y + 0.28)
-rect("Metal2", MH_X - 0.45, source_y - 0.3, RH_X + 0.95, source_y + 0.3)
-vout_y = MIRROR_Y + 10.2
-rect("Metal1", RH_X + 0.1, source_y + 1.13, RH_X + 0.9, vout_y + 0.3)
-for dx in (0.25, 0.75):
-    via1(RH_X + dx, source_y)
-    via1(RH_X + dx, vout_y)
+# Helper drains up to the VDD tie, away from the gate contacts
+# MH and RH carry up to 300 uA while the output slews up, so their joints get two vias.
+for x1, x2 in ((MH_X - 0.35, MH_X + 0.23), (MH_X + 1.83, MH_X + 2.41)):
+    rect("Metal1", x1, MIRROR_Y + 5.8, x2, NTAP_Y + 0.5)
 
-# Output row, MP21 and MP30 1:7.5 in two-finger units, MI at the end
+# Degeneration RH along the row left of MH, VOUT dropped from its outer end
+source_y = MIRROR_Y + helper_source
+RH_X = MH_X - 1.7 - RH_L
+place("rhigh", {"w": "1u", "l": f"{RH_L:g}u", "b": 0}, RH_X, source_y + 0.5, rotation=3)
+rect("Metal1", RH_X - 1.0, MIRROR_Y + 2.6, RH_X - 0.15, source_y + 0.48)
+rect("Metal2", RH_X - 1.0, MIRROR_Y + 2.5, MN3_X + 1.0, MIRROR_Y + 3.5)
+rect("Metal2", RH_X + RH_L + 0.1, source_y - 0.46, MH_X + 1.25, source_y + 0.46)
+for dy in (-0.25, 0.25):
+    via1(RH_X + RH_L + 0.28, source_y + dy)
+for dx in (-0.8, -0.36):
+    via1(RH_X + dx, MIRROR_Y + 3.0)
+rect("Metal1", MH_X + 0.915, source_y - 0.365, MH_X + 1.145, source_y + 0.365)
+via1(MH_X + 1.03, source_y + 0.21)
+
+# MK drain up to the SG bus, stepped clear of its gate contact
+jog = MK_X + 1.2
+rect("Metal1", MK_X + 0.7, MIRROR_Y + 3.6, jog + 0.08, MIRROR_Y + 3.84)
+rect("Metal1", jog - 0.08, MIRROR_Y + 3.6, jog + 0.08, MIRROR_Y + 6.655)
+rect("Metal1", jog - 0.115, MIRROR_Y + 6.345, jog + 0.115, MIRROR_Y + 6.655)
+via1(jog, MIRROR_Y + 6.5)
+
+# Output row, MPR and MP30 1:7.5 in two-finger units, MI and the stage-two mirror at the ends
 units = "BBBBABBBBBBBABBBB"
-columns, gates = interdigitate("".join(u * 2 for u in units), {"A": "N2", "B": "VOUT"}, "VDD",
-                               {"A": "V1", "B": "V1"}, first="source")
-row("pmos", "right", OUTPUT_Y,
-    dummies(0.5, 4, columns, gates, "VDD")
-    + [segment(2, 6.5, "VDD V2 VDD V2 VDD", "VBP VBP VBP VBP"), segment(2, 2, "VDD SG", "VBP")],
-    {"VDD": 0.5, "SG": 1.3, "N2": 2.1, "VOUT": 3.1, "V2": 5.6}, {"V1": ("top", 0), "VBP": ("bottom", 0)},
-    wide=("VDD", "VOUT"))
+columns, gates = interdigitate("".join(u * 2 for u in units), {"A": "VB30", "B": "VOUT"}, "VDD",
+                               {"A": "VB30", "B": "G30"}, first="source")
+output = dummies(0.5, 4, columns, gates, "VDD")
+output[0]["diode"] = True
+columns, gates = interdigitate("AABBBBAA", {"A": "N2", "B": "V2"}, "VDD", {"A": "N2", "B": "N2"}, first="source")
+output = [segment(2, 2, "VDD SG", "VBP")] + output + dummies(1, 4, columns, gates, "VDD")
+output[-1]["diode"] = True
+positions, lines = row("pmos", "right", OUTPUT_Y, output, {"VDD": 0.5, "VOUT": 3.0, "V2": -1.3, "SG": -2.1},
+                       {"G30": ("top", 0), "VB30": ("top", 1), "N2": ("bottom", 0), "VBP": ("bottom", 0)},
+                       wide=("VDD", "VOUT"))
+
+# G30 onto Metal3 just past the row, on its way to XCC
+g30_y = OUTPUT_Y + 4.5
+g30_x = X1 + 0.6
+g30_gates = next(xs for (net, _), xs in lines.items() if net == "G30")
+rect("Metal2", max(g30_gates), g30_y - 0.2, g30_x + 0.2, g30_y + 0.2)
+for dx in (-0.42, 0.0):
+    rect("Via2", g30_x + dx - 0.095, g30_y - 0.095, g30_x + dx + 0.095, g30_y + 0.095)
+
+# MN3 drains straight up to MP30's VOUT track
+link = MN3_X + 3.3
+for y in (MIRROR_Y + 3.0, OUTPUT_Y + 3.0):
+    stack(link, y, 2, 3)
+rect("Metal3", link - 0.5, MIRROR_Y + 3.0, link + 0.5, OUTPUT_Y + 3.0)
 
 # Input pair over two rows, tail device beside the upper row
 pair = {"A": "FOLDA", "B": "FOLDB"}
@@ -303,6 +369,7 @@ pair_tracks = {"VDD": 0.8, "TAIL": 2.6, "FOLDA": 5.5, "FOLDB": 8.0}
 pair_buses = {"INP": ("top", 0), "INM": ("bottom", 0), "VBP": ("bottom", 1)}
 tail = segment(2, 4, "VDD TAIL VDD TAIL VDD", "VBP VBP VBP VBP")
 X_PAIR = X0 + 0.3 + len(tail["gates"]) * 2.38 + 1.0
+vertical["TAIL"] = X0 + 41.98  # just right of the pair rows
 columns, gates = interdigitate("BAABBAABBA", pair, "TAIL", inputs)
 row("pmos", X_PAIR, PAIRB_Y, dummies(2, 10, columns, gates, "VDD"), pair_tracks, pair_buses)
 columns, gates = interdigitate("ABBAABBAAB", pair, "TAIL", inputs)
@@ -319,62 +386,66 @@ columns, gates = interdigitate("ABBAAB", {"A": "PSA", "B": "PSB"}, "VDD", {"A": 
 row("pmos", "left", LOAD_Y, dummies(3, 8, columns, gates, "VDD"),
     {"VDD": 1.0, "PSA": 3.0, "PSB": 5.0}, {"MIR": ("bottom", 0)})
 
-# Replica NMOS and the RANGE inverter's NMOS in line with the stage-two mirror
-replica_n = [segment(0.13, 1, "VSS RANGEB", "RANGE"), segment(2, 4, "N2R VSS V2REP", "N2R N2R", diode=True),
-             segment(0.25, 4, "VSS V1REP", "V2REP")]
-row("nmos", XC0, MIRROR_Y, replica_n, {"VSS": 0.25, "RANGEB": 1.2, "V1REP": 2.2, "V2REP": 3.0},
-    {"RANGE": ("bottom", 1), "N2R": ("top", 0), "V2REP": ("bottom", 0)}, mini)
+# Replica NMOS and the RANGE inverter's NMOS in line with the mirror row
+replica_n = [segment(0.13, 1, "VSS RANGEB", "RANGE"),
+             segment(4, 2, "N2R VSS V1REP", "V1REP V1REP", diode=True), segment(0.25, 4, "VSS V1REP", "VZ")]
+row("nmos", XC0, MIRROR_Y, replica_n, {"VSS": 0.3, "RANGEB": 0.95, "N2R": 1.6, "V1REP": 2.5},
+    {"RANGE": ("bottom", 1), "V1REP": ("top", 0), "VZ": ("bottom", 0)}, mini)
 
-# Replica PMOS and the inverter's PMOS in line with the output row, VDD and VBP shared
-replica_p = [segment(2, 6.5, "VDD V2REP", "VBP"), segment(0.5, 4, "VDD N2R", "V1REP"),
-             segment(0.5, 5.45, "VDD V1REP VDD", "V1REP V1REP", diode=True, bus=("top", 0.5)),
-             segment(0.13, 2, "VDD RANGEB", "RANGE")]
-row("pmos", XC0, OUTPUT_Y, replica_p, {"VDD": 0.5, "RANGEB": 1.4, "N2R": 3.4, "V2REP": 5.4},
-    {"VBP": ("bottom", 0), "V1REP": ("top", 0), "RANGE": ("bottom", 0)},
-    dict(mini, VDD=vertical["VDD"], VBP=vertical["VBP"]), wide=("VDD",))
+# Replica PMOS and the inverter's PMOS in line with the output row, VDD shared
+replica_p = [segment(0.5, 4, "VDD V1REP VDD V1REP", "VB30 VB30 VB30"),
+             segment(1, 4, "N2R VDD VZ", "N2R N2R", diode=True), segment(0.13, 2, "VDD RANGEB", "RANGE")]
+row("pmos", XC0, OUTPUT_Y, replica_p, {"VDD": 0.5, "RANGEB": 1.45, "V1REP": 2.1, "VZ": 3.0},
+    {"VB30": ("bottom", 0), "N2R": ("top", 0), "RANGE": ("bottom", 0)},
+    dict(mini, VDD=vertical["VDD"], VB30=vertical["VB30"]), wide=("VDD",))
 
 # Cm2 switch, MS1P mirrored over MS1N with their gate buses facing
 # MH1P's RANGE bus lies on MS1N's, so both gate wires run between the rows.
 switch = dict(mini, V1=vertical["V1"])
-switch_n = [segment(0.13, 8, "CM2 V1 CM2 V1 CM2", "RANGE RANGE RANGE RANGE"), segment(0.13, 1, "CM2 V1REP", "RANGEB")]
-switch_p = [segment(0.13, 8, "CM2 V1 CM2 V1 CM2", "RANGEB RANGEB RANGEB RANGEB"), segment(0.13, 1, "CM2 V1REP", "RANGE")]
-row("nmos", XC0, SWITCH_Y, switch_n, {"V1": 1.0, "CM2": 3.0, "V1REP": 5.0},
+switch_n = [segment(0.13, 4, "CM2 V1 CM2", "RANGE RANGE"), segment(0.13, 1, "CM2 V1H", "RANGEB")]
+switch_p = [segment(0.13, 4, "CM2 V1 CM2", "RANGEB RANGEB"), segment(0.13, 1, "CM2 V1H", "RANGE")]
+row("nmos", XC0, SWITCH_Y, switch_n, {"CM2": 0.4, "V1": 1.6, "V1H": 2.8},
     {"RANGE": ("top", 0), "RANGEB": ("bottom", 0)}, switch)
-row("pmos", XC0, SWITCH_Y + 9.8, switch_p, {"V1": 7.0, "CM2": 5.0, "V1REP": 3.0},
+row("pmos", XC0, SWITCH_Y + 5.8, switch_p, {"V1H": 0.5, "V1": 1.6, "CM2": 2.8},
     {"RANGEB": ("bottom", 0), "RANGE": ("bottom", 1)}, switch)
 SWITCH_W = span(switch_n)[2]
 
+# XRH1 beside the switches, V1H at its foot and V1REP at its head
+RH1_X = XC0 + 6.0
+rh1_low = SWITCH_Y + 2.8
+place("rhigh", {"w": "0.5u", "l": "37u", "b": 0}, RH1_X, rh1_low + 0.28)
+via1(RH1_X + 0.25, rh1_low)
+rh1_high = rh1_low + 37.56
+rect("Metal2", RH1_X + 0.05, rh1_high - 0.2, mini["V1REP"] + 0.2, rh1_high + 0.2)
+via1(RH1_X + 0.25, rh1_high)
+via1(mini["V1REP"], rh1_high)
+reach[("V1REP", mini["V1REP"])].append(rh1_high)
+
 # Substrate and well ties, rails
 replica_w = span(replica_p)[2]
-tap("ptap1", X0, X1, 0.3, "VSS")
-tap("ptap1", X0, X1, 27.2, "VSS")
-tap("ptap1", X0, MH_X + 0.6, PTAP_Y, "VSS")
-tap("ptap1", MH_X + 2.0, X1, PTAP_Y)
+for y in SINK_TAP_Y:
+    tap("ptap1", X0, X1, y, "VSS")
+tap("ptap1", X0, MH_X - 0.7, PTAP_Y, "VSS")
+tap("ptap1", MH_X + 2.9, X1, PTAP_Y)
 tap("ptap1", XC0, XC0 + span(replica_n)[2], PTAP_Y)
 rect("Metal2", X0 + 0.3, PTAP_Y + 0.3, XC0 + span(replica_n)[2] - 0.3, PTAP_Y + 0.7)
 tap("ntap1", X0, X1, NTAP_Y, "VDD")
 tap("ntap1", XC0, XC0 + replica_w, NTAP_Y)
 rect("Metal2", X0 + 0.3, NTAP_Y + 0.3, XC0 + replica_w - 0.3, NTAP_Y + 0.7)
-tap("ntap1", X0, vertical["TAIL"] - 0.9, 70.7, "VDD")
+tap("ntap1", X0, vertical["TAIL"] - 0.9, PAIRB_Y + 11.4, "VDD")
 tap("ntap1", X0, X1, TOP_Y, "VDD")
 tap("ptap1", XC0, XC0 + SWITCH_W, SWITCH_Y - 2.0, "VSS", mini)
-tap("ntap1", XC0, XC0 + SWITCH_W, SWITCH_Y + 18.6, "CM2", mini)
+tap("ntap1", XC0, XC0 + SWITCH_W, SWITCH_Y + 10.6, "CM2", mini)
 rect("NWell", X0 - 1.0, NTAP_Y - 0.6, X1 + 1.0, TOP_Y + 1.6)
 rect("NWell", XC0 - 0.6, NTAP_Y - 0.6, XC0 + replica_w + 0.6, OUTPUT_Y + 7.1)
-rect("NWell", XC0 - 0.6, SWITCH_Y + 9.1, XC0 + SWITCH_W + 0.6, SWITCH_Y + 19.9)
+rect("NWell", XC0 - 0.6, SWITCH_Y + 5.1, XC0 + SWITCH_W + 0.6, SWITCH_Y + 11.9)
 rect("Metal2", 0, TOP_Y - 0.25, X1 + 1.0, TOP_Y + 1.25)
 reach[("VSS", vertical["VSS"])].append(0.8)
 reach[("VSS", mini["VSS"])].append(0.8)
 via1(mini["VSS"], 0.8)
 
-# XCR under the column, top plate on V2REP
-place("cmim", {"w": "18u", "l": "18u"}, XC0, 2.6)
-stack(mini["V2REP"], 24.5, 1, 6)
-rect("TopMetal1", mini["V2REP"] - 1.05, 19.5, mini["V2REP"] + 1.05, 24.5)
-reach[("V2REP", mini["V2REP"])].append(24.5)
-
-# Ra as one straight bar, v2 over the column on Metal3 at its top end
-RA_X = mini["VSS"] + 1.5
+# Ra as one straight bar, v2 over the channel on Metal3 at its top end
+RA_X = XR0
 ra_top = 55.7
 place("rhigh", {"w": "1u", "l": "49u", "b": 0}, RA_X, ra_top - 49.28)
 stack(RA_X + 0.5, ra_top, 1, 3)
@@ -397,29 +468,73 @@ place("cmim", {"w": "57.8u", "l": "57.8u"}, CA2_X, 2.6)
 W = CA2_X + 58.4
 rect("Metal2", 0, 0, W, 1.6)
 
-# Bottom plates of XCR, Ca and Ca2 down to the VSS rail
-for x in (XC0, CA_X, CA2_X):
+# Bottom plates of Ca and Ca2 down to the VSS rail
+for x in (CA_X, CA2_X):
     stack(x + 1.0, 0.8, 2, 5)
     rect("Metal5", x + 0.55, 0.35, x + 1.45, 2.6)
 
-# Ca2 switch and hold above Ca, next to Ca2
-S3_X, S3_Y = CA_X + 1.5, 43.0
-hold = [segment(0.13, 1, "V2REP CA2", "RANGEB"), segment(0.13, 4, "CA2 RAC CA2", "RANGE RANGE")]
-positions, _ = row("nmos", S3_X, S3_Y, hold, {"CA2": 1.0, "V2REP": 2.0, "RAC": 3.0},
-                   {"RANGEB": ("bottom", 0), "RANGE": ("top", 0)}, mini)
+# XRT and the XRB string as bars over Ca and Ca2
+# XRB1 to XRB4 fold back and forth, so that G30 and VB30 both end next to XCC.
+BAR_X = CA_X + 2.0
+rt_left, rt_right, rt_y = bar(BAR_X, 62.4, 74)
+ends = [bar(BAR_X, 63.9 + 1.5 * index, 92) for index in range(4)]
+for index, ((left, right, y), (_, _, above)) in enumerate(zip(ends, ends[1:])):
+    x = left if index % 2 else right
+    rect("Metal1", x - 0.13, y - 0.23, x + 0.13, above + 0.23)
+vb30_x, _, vb30_y = ends[0]
+string_x, _, string_y = ends[3]
+
+# XRB4 back to the VB30 vertical
+via1(vb30_x, vb30_y)
+connect("VB30", vb30_x, vb30_y)
+
+# Ca2 switch above Ca, next to Ca2, XRT across both plates
+S3_X, S3_Y = rt_left + 1.6, 43.0
+hold = [segment(0.13, 4, "CA2 RAC CA2", "RANGE RANGE")]
+positions, _ = row("nmos", S3_X, S3_Y, hold, {"CA2": 1.0, "RAC": 3.0}, {"RANGE": ("bottom", 0)}, mini)
 tap("ptap1", S3_X, S3_X + span(hold)[2], S3_Y - 2.2, "VSS", mini)
-rac_x = S3_X + span(hold)[2] + 1.6
-rect("Metal2", positions[1], S3_Y + 2.8, rac_x, S3_Y + 3.2)
-stack(rac_x, S3_Y + 3.0, 2, 6)
-rect("TopMetal1", rac_x - 1.05, 38.0, rac_x + 1.05, S3_Y + 3.0)
-ca2_x = rac_x + 4.0
-rect("Metal2", positions[1], S3_Y + 0.8, ca2_x, S3_Y + 1.2)
+rect("Metal2", rt_left, S3_Y + 2.8, positions[0] + 0.8, S3_Y + 3.2)
+stack(rt_left, S3_Y + 3.0, 2, 6)
+stack(rt_left, rt_y, 1, 6)
+rect("TopMetal1", rt_left - 1.05, 38.0, rt_left + 1.05, rt_y)
+ca2_x = S3_X + span(hold)[2] + 1.6
+rect("Metal2", positions[0], S3_Y + 0.8, ca2_x, S3_Y + 1.2)
 stack(ca2_x, S3_Y + 1.0, 2, 6)
 rect("TopMetal1", ca2_x, S3_Y - 0.05, CA2_X + 1.5, S3_Y + 2.05)
+stack(rt_right, rt_y, 1, 6)
+rect("TopMetal1", rt_right - 1.05, 59.0, rt_right + 1.05, rt_y)
+net_label("Metal2", "rac", positions[0] + 0.78, S3_Y + 3.0)
+net_label("Metal2", "ca2", positions[0] + 0.15, S3_Y + 1.0)
 
-# Cm2 above Ca and Ca2 as four squares of a quarter of its area, top plate from the switch
+# XCC above the bars, G30 from XRB1 and from the output row on its bottom plate
+XCC_X, XCC_Y = XR0 + 0.6, 73.1
+place("cmim", {"w": "52u", "l": "52u"}, XCC_X, XCC_Y)
+stack(string_x, string_y, 1, 5)
+rect("Metal5", string_x - 0.45, string_y, string_x + 0.45, XCC_Y)
+rect("Metal3", g30_x - 0.6, g30_y - 0.25, XR0 - 1.2, g30_y + 0.25)
+stack(XR0 - 1.2, g30_y, 3, 5)
+rect("Metal5", XR0 - 1.65, g30_y - 0.45, XCC_X, g30_y + 0.45)
+
+# v1 to the top plate of XCC, below the VOUT riser
+xcc_v1_y = OUTPUT_Y + 6.6
+stack(vertical["V1"], xcc_v1_y, 1, 6)
+rect("TopMetal1", vertical["V1"], xcc_v1_y - 1.05, XCC_X + 1.5, xcc_v1_y + 1.05)
+reach[("V1", vertical["V1"])].append(xcc_v1_y)
+
+# XCZ beside XCC, VZ under the bars' far end, bottom plate on Ca2's
+XCZ_X = XCC_X + 54.2
+place("cmim", {"w": "30u", "l": "30u"}, XCZ_X, XCC_Y)
+vz_y = XCC_Y - 1.9
+rect("Metal2", mini["VZ"] - 0.2, vz_y - 0.2, XCZ_X + 2.0, vz_y + 0.2)
+via1(mini["VZ"], vz_y)
+reach[("VZ", mini["VZ"])].append(vz_y)
+stack(XCZ_X + 2.0, vz_y, 2, 6)
+rect("TopMetal1", XCZ_X + 0.95, vz_y, XCZ_X + 3.05, XCC_Y + 1.5)
+rect("Metal5", XCZ_X + 8.0, 60.0, XCZ_X + 10.0, XCC_Y)
+
+# Cm2 above XCC and XCZ as four squares of a quarter of its area, top plate from the switch
 # MIM.g allows at most 5625 um2 in one MIM, so one 96.6 um square cannot be drawn.
-CM2_X, CM2_Y = W - 99.1, TOP_Y + 64.2 - 99.1  # top level with Cm
+CM2_X, CM2_Y = W - 99.1, XCC_Y + 52.6 + 1.0
 for i in range(2):
     for j in range(2):
         place("cmim", {"w": "48.3u", "l": "48.3u"}, CM2_X + 0.6 + 49.6 * i, CM2_Y + 0.6 + 49.6 * j)
@@ -428,7 +543,7 @@ for middle in (CM2_Y + 25.0, CM2_Y + 74.6):
     rect("TopMetal1", CM2_X + 48.0, middle - 2.0, CM2_X + 51.1, middle + 2.0)
 for middle in (CM2_X + 25.0, CM2_X + 74.6):
     rect("TopMetal1", middle - 2.0, CM2_Y + 48.0, middle + 2.0, CM2_Y + 51.1)
-cm2_y = SWITCH_Y + 21.8
+cm2_y = CM2_Y + 3.0
 stack(mini["CM2"], cm2_y, 1, 6)
 rect("TopMetal1", mini["CM2"], cm2_y - 1.05, CM2_X + 1.5, cm2_y + 1.05)
 reach[("CM2", mini["CM2"])].append(cm2_y)
@@ -442,7 +557,7 @@ rect("TopMetal1", 59.5, v1_y - 1.05, vertical["V1"], v1_y + 1.05)
 reach[("V1", vertical["V1"])].append(v1_y)
 
 # VOUT up to both bottom plates on Metal3, then across on Metal5
-riser_y = OUTPUT_Y + 6.5
+riser_y = OUTPUT_Y + 9.0
 bridge_y = TOP_Y + 5.0
 stack(vertical["VOUT"], riser_y, 1, 3)
 rect("Metal3", vertical["VOUT"] - 1.0, riser_y - 0.45, vertical["VOUT"] + 1.0, bridge_y + 1.0)
@@ -462,6 +577,12 @@ for net, vx in PORTS.items():
 top.shapes(layer["Metal2.text"]).insert(pya.DText("VSS", pya.DTrans(0.5, 0.8)))
 top.shapes(layer["Metal2.text"]).insert(pya.DText("VDD", pya.DTrans(0.5, TOP_Y + 0.5)))
 
+# Core nets for the benches' probes
+for net, vx in (("v1", vertical["V1"]), ("v2", vertical["V2"]), ("vb30", vertical["VB30"]),
+                ("cm2", mini["CM2"]), ("v1rep", mini["V1REP"])):
+    ys = reach[(net.upper(), vx)]
+    net_label("Metal1", net, vx, (min(ys) + max(ys)) / 2)
+
 # Write the layout and its picture
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
@@ -473,5 +594,5 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image(PNG, 1000, 860)
+view.save_image(PNG, round(860 * top.dbbox().width() / top.dbbox().height()), 860)
 print(f"tidbuf_core: wrote {PNG}")
