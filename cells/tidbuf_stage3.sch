@@ -8,8 +8,10 @@ T {NMOS output stage with feedforward} 60 -300 0 0 0.5 0.5 {}
 T {feedforward bias} 160 -250 0 0 0.3 0.3 {}
 T {bias diode of M30,
 same 4 um finger} 260 -130 0 0 0.2 0.2 {layer=8}
-T {fold sinks' device,
-biased from VBN} 60 140 0 0 0.2 0.2 {layer=8}
+T {fold sinks' device, 14 fingers:
+M30 idles near 105 uA, above a
+held 100 uA load (10 fingers left
+a limit cycle at ss_cold)} 60 140 0 0 0.2 0.2 {layer=8}
 T {about 1.1 MOhm in four bars, corner
 near 30 kHz, far below GBW/20} 440 -70 0 0 0.2 0.2 {layer=8}
 T {couples v1 to M30's gate, 4 pF
@@ -113,7 +115,7 @@ C {sg13g2_pr/rhigh.sym} 680 0 1 0 {name=RB2 w=0.5u l=92u model=rhigh body=VSS sp
 C {sg13g2_pr/rhigh.sym} 560 0 1 0 {name=RB3 w=0.5u l=92u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 440 0 1 0 {name=RB4 w=0.5u l=92u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -80 0 1 {name=MPR l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 80 0 0 {name=MNR l=8u w=30u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 80 0 0 {name=MNR l=8u w=42u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {opin.sym} 1260 0 0 0 {name=p6 lab=VOUT}
 C {opin.sym} 300 140 0 0 {name=p7 lab=VB30}
 C {lab_pin.sym} 820 -160 0 0 {name=l8 lab=V1}

@@ -1,7 +1,7 @@
 # tidbuf_core layout
 #
 # Rows, bottom to top (finger width x length, fingers including dummies)
-#   sinks1-9  MR24, MNR, MN24 on VBN     3 x 8      9 rows of 6 or fewer, taps every 4 or 5 rows
+#   sinks1-10 MNR, MR24, MN24 on VBN     3 x 8      10 rows of 6 or fewer, taps every 4 or 5 rows
 #   fold1-5   MN5/MN6 fold sinks        3 x 8      5 rows of 6, ABBA BAAB ABBA BAAB ABBA
 #   cascn     MN4/MN3 fold cascodes     4 x 1      14, two-finger units ABBAAB
 #   mirror    RH, MH | MK | MN3 | MN21  6 x 0.5, 2 | 4 x 0.25 | 4 x 0.25, 10 | 2 x 4, 6
@@ -265,7 +265,7 @@ def bar(x, y, length):
 
 
 # Row heights
-SINK_Y = (3.0, 8.0, 13.0, 18.0, 23.0, 29.9, 34.9, 39.9, 44.9)
+SINK_Y = (-3.9, 3.0, 8.0, 13.0, 18.0, 23.0, 29.9, 34.9, 39.9, 44.9)
 FOLD_Y = (51.8, 56.8, 61.8, 66.8, 71.8)
 SINK_TAP_Y = (0.3, 27.2, 49.1, 76.0)
 CASCN_Y, MIRROR_Y = 78.3, 84.3
@@ -277,7 +277,7 @@ PAIRA_Y, CASCP_Y, LOAD_Y, TOP_Y = PAIRB_Y + 14.4, PAIRB_Y + 25.7, PAIRB_Y + 35.4
 SWITCH_Y = OUTPUT_Y + 9.7
 
 # VBN sinks of stage two, stage three's bias and the replica
-SINKS = [sinks("EEE", {"E": "VZ"}), sinks("DDEE", {"D": "VB30", "E": "VZ"}),
+SINKS = [sinks("DDDD", {"D": "VB30"}), sinks("EEE", {"E": "VZ"}), sinks("DDEE", {"D": "VB30", "E": "VZ"}),
          sinks("DDDD", {"D": "VB30"}), sinks("DDDD", {"D": "VB30"})] + [sinks("CCCC", {"C": "V2"})] * 5
 sink_channel = dict(vertical, VZ=mini["VZ"])
 for y, segments in zip(SINK_Y, SINKS):
@@ -569,7 +569,9 @@ reach[("VOUT", vertical["VOUT"])].append(riser_y)
 PORTS = {net: vertical[net] for net in ("INP", "INM", "VBP", "VBPC", "VBNC", "VBN", "VOUT")}
 PORTS["RANGE"] = mini["RANGE"]
 for (net, vx), ys in reach.items():
-    low = 0.0 if PORTS.get(net) == vx else min(ys) - 0.35
+    low = min(ys) - 0.35
+    if PORTS.get(net) == vx:
+        low = min(low, 0.0)
     half = WIDTH.get(vx, 0.4) / 2
     rect("Metal1", vx - half, low, vx + half, max(ys) + 0.35)
 for net, vx in PORTS.items():
