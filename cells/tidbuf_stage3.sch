@@ -9,7 +9,7 @@ T {feedforward bias} 160 -250 0 0 0.3 0.3 {}
 T {bias diode of M30,
 same 4 um finger} 260 -130 0 0 0.2 0.2 {layer=8}
 T {fold sinks' device, 14 fingers:
-M30 idles near 105 uA, above a
+M30 idles near 120 uA, above a
 held 100 uA load (10 fingers left
 a limit cycle at ss_cold)} 60 140 0 0 0.2 0.2 {layer=8}
 T {about 1.1 MOhm in four bars, corner

@@ -14,9 +14,11 @@ rm -rf "$work"
 mkdir -p "$work"
 
 # Run every step from synthesis to the final report
+# A parent make's -j reaches the flow through MAKEFLAGS, and its floorplan
+# steps then race (no rule for 2_1_floorplan.sdc), so the flow runs serially.
 echo "flow: running the OpenROAD flow on tidbuf_seq, log in $log"
 start=$(date +%s)
-if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME="$work" >"$log" 2>&1; then
+if ! env -u MAKEFLAGS -u MFLAGS make -C "$FLOW_HOME" DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME="$work" >"$log" 2>&1; then
   tail -n 40 "$log"
   echo "flow: FAILED, see $log"
   exit 1
