@@ -7,18 +7,23 @@ unity-gain feedback, from a 1.2 V core supply (1.08 to 1.32 V, -40 to
 125 C). The amplifier has three stages and is compensated by Impedance
 Adapting Compensation (IAC). A Miller capacitor Cm runs from the output back
 to the first stage, and a series Ra-Ca network loads the second-stage output
-in place of an inner Miller capacitor. A rising-slew helper in the output
-stage supplies the current of a large rising step. The RANGE pin selects the
-load range: low for 50 to 150 pF, high for 150 to 500 pF, where a second
-Miller capacitor Cm2 joins Cm and a second capacitor Ca2 joins Ca. A
-production settling screen is built in: transmission gates step the input,
-a StrongARM comparator checks the output 4 us later, and a small sequencer
-latches PASS.
+in place of an inner Miller capacitor. Stage two is an NMOS common-source
+device (MN21) on VSS with a PMOS mirror load, so v1 sits one NMOS Vgs above
+VSS (0.41 V at ff_cold to 0.50 V at ss) and does not follow the
+supply. The output stage is class A. M3 sinks from VOUT, and the PMOS
+feedforward device M30 takes v1 through a coupling capacitor Cc, with its DC
+gate voltage from a bias diode MPR through about 1.1 MOhm (RB). A
+rising-slew helper in the output stage supplies the current of a large
+rising step. The RANGE pin selects the load range: low for 50 to 150 pF,
+high for 150 to 500 pF, where a second Miller capacitor Cm2 joins Cm and a
+second capacitor Ca2 joins Ca. A production settling screen is built in:
+transmission gates step the input, a StrongARM comparator checks the output
+4 us later, and a small sequencer latches PASS.
 
 The amplifier core (the three stages, Ra, Ca, Cm, Cm2, Ca2 and the range
-switches with their replica levels) is drawn and extracted.
-The bias, the transmission gates, the strobe buffer and the comparator are
-schematics, and the sequencer is synthesisable SystemVerilog. A real-number
+cell with its replica of v1) is drawn and extracted. The bias, the
+transmission gates, the strobe buffer and the comparator are schematics,
+and the sequencer is synthesisable SystemVerilog. A real-number
 SystemVerilog model of the buffer (rtl/tidbuf_model.sv) is provided for the
 chip's simulations.
 
@@ -27,18 +32,21 @@ Block diagram
 
 ::
 
-   VREF_IN --[tgate, TEST low ]--+
-   VTEST   --[tgate, TEST high]--+--> vinp --+
-                                             |    +------------- Cm -------------+
-   IREF --> [bias] ==> vbn vbnc vbp vbpc     v    |                              |
-                                   vinm --> [stage1] -- v1 -- [stage2] -- v2 -- [stage3] --+--> VOUT
-                                    ^       folded      |      CS and     |                 |
-                                    |       cascode     |      mirror     Ra                |
-                                    |                   |                 Ca                |
-                                    |                   +------------ M30 feedforward ------+
-                                    +-------------------------------------------------------+
-   VOUT, VTH, TEST --> [comp: StrongARM, NOR latch] -- DECISION --> [tidbuf_seq] --> PASS, DONE
-   CLK, RST_N, TEST ------------------------------------------> [tidbuf_seq] -- STROBE --> [comp]
+    VREF_IN --[tgate, TEST low ]--+
+    VTEST   --[tgate, TEST high]--+--> vinp --+
+                                              |          +---------- Cm (+ Cm2, RANGE) -------------+
+    IREF --> [bias] ==> vbn vbnc vbp vbpc     v          |                                          |
+                                     vinm --> [stage1] --+-- v1 -- [stage2] -- v2 -- [stage3: M3] --+--> VOUT
+                                      ^       folded     |         MN21 on     |                    |
+                                      |       cascode    |         VSS, PMOS   Ra                   |
+                                      |                  |         mirror      Ca (Ca2 with RANGE)  |
+                                      |                  |                     VSS                  |
+                                      |                  +-- Cc --+-- G30 -------- [stage3: M30] ---+
+                                      |                           RB                                |
+                                      |                           MPR diode, fed by MNR from vbn    |
+                                      +-------------------------------------------------------------+
+    VOUT, VTH, TEST --> [comp: StrongARM, NOR latch] -- DECISION --> [tidbuf_seq] --> PASS, DONE
+    CLK, RST_N, TEST ----------------------------------------> [tidbuf_seq] -- STROBE --> [strobe buffer] --> [comp]
 
 Ports
 -----
@@ -75,6 +83,7 @@ Supply VDD             1.08 to 1.32 V
 Temperature            -40 to 125 C
 Reference VREF_IN      0.15 to 0.35 V
 Load on VOUT           50 to 150 pF (RANGE low), 150 to 500 pF (RANGE high)
+Held load current      at most 100 uA, sourced or sunk
 Bias current IREF      5 uA, from the chip
 Screen clock CLK       10 MHz
 =====================  ======================================
@@ -88,13 +97,37 @@ Load range
 ----------
 
 Set RANGE for the line before the supply comes up, and keep it valid while
-the supply rises. On a 500 pF line the low range has too little phase
-margin, and a RANGE that settles late can ring the line at power-up. RANGE
-may change while the buffer runs: with the output settled, each off plate
-is held at a replica of the level of the node it joins, so VOUT moves by
-less than 1 mV. With RANGE high the unity-gain frequency is lower than the
-specification's 1.5 MHz, which holds for the low range. The high range's
-figures, each with RANGE high, are in their own table below.
+the supply rises. A wrong setting costs phase margin, as the table shows.
+With RANGE low on a 500 pF line a RANGE that settles late can ring the line
+at power-up. With RANGE high on a 50 pF line the buffer is stable but slower
+than it needs to be.
+
+=====================  =====================  ====================  ===================  =====================
+Setting                Phase margin, worst    Phase margin, ff,     Phase margin, worst  Gain margin, worst
+                       of the four corners    125 C, 1.08 V         of the crossings     of the crossings
+=====================  =====================  ====================  ===================  =====================
+RANGE low, 500 pF      42.9 deg (ss_hot)      32.2 deg              31.5 deg (ff, 125    6.7 dB (ff, 125 C,
+                                                                    C, 1.32 V)           1.32 V)
+RANGE high, 50 pF      84.5 deg (ff_cold)     84.2 deg              83.9 deg (ff, 125    17.2 dB (ss, -40 C,
+                                                                    C, 1.32 V)           1.08 V)
+=====================  =====================  ====================  ===================  =====================
+
+The figures come from run [E], which is not part of the sign-off: ``signoff
+sim signoff/tidbuf.toml loop --corner tt,ss_hot,ss_cold,ff_cold --at range=0
+--at cload=500p`` and the same with ``--at range=1 --at cload=50p``, and
+both again on signoff/crossings/crossings.toml at its eighteen crossings, on
+sources ce19b2e06ed5, 2026-12-25 (extracted core, 0.15, 0.25 and 0.35 V).
+At tt the phase margin with RANGE low on 500 pF is 49.8 deg.
+
+RANGE may change while the buffer runs, with the output settled. In the low
+range the free plate of Cm2 is held at V1REP, the output of a small replica
+loop in the range cell that sits 1.4 to 3.5 mV below v1, and Ca2 follows
+RAC through a 220 kOhm bar, so VOUT moves by at most 3.78 mV at either edge
+(ss_cold, run [A]). The replica is kicked through its hold by its own bench, and it
+settles within the rows replica_settle and replica_overshoot in both ranges.
+With RANGE high the unity-gain frequency is lower than the specification's
+1.5 MHz, which holds for the low range. The high range's figures, each with
+RANGE high, are in their own table below.
 
 Tester procedure
 ----------------
@@ -126,6 +159,44 @@ schematics. A row that is not met yet says pending.
 
 .. include:: datasheet_tables.rst
 
+Supply rejection and output impedance
+-------------------------------------
+
+Supply ripple reaches VOUT only through the output stage, because stage two
+is referred to VSS. The gain from VDD to VOUT is at most -14.9 dB
+from 10 Hz to 100 MHz with 150 pF and RANGE low, and at most -15.9 dB
+with 500 pF and RANGE high, with -34.7 dB at 100 kHz (worst of the
+four corners, run [A]). The rows are in the tables above.
+
+.. figure:: datasheet_psrr.png
+
+   Closed-loop gain from VDD to VOUT at the four corners, 150 pF, RANGE low,
+   0.25 V (extracted core, run [D]).
+
+.. figure:: datasheet_zout.png
+
+   Closed-loop output impedance at the four corners, 150 pF, RANGE low,
+   0.25 V (extracted core, run [D]).
+
+A held load is carried as follows. A sinking load is taken by M3. M30's
+gate is coupled through Cc, so below the coupling corner its current stays
+at its quiescent value, 7.5 times the feed of its bias diode MPR (about
+120 uA at tt), and a sourced load is taken from M3's share of it. A
+100 uA sourced load therefore leaves M3 conducting. A larger one turns M3
+off and leaves the rest to the slew helper, so source at most 100 uA from
+the line. The table gives the response to a 100 uA load
+step on a 150 pF line at 0.25 V, sourced for 10 us and then sunk for 10 us,
+with 10 ns edges. The move is the largest move from the level before the
+edge, the time is until VOUT stays within 1 mV of its new level, and the
+shift is the held load's move of the settled level.
+
+.. include:: datasheet_loadstep.rst
+
+.. figure:: datasheet_loadstep.png
+
+   VOUT during the 100 uA load steps at tt and ss_hot, 150 pF, RANGE low,
+   0.25 V (extracted core, run [D]).
+
 Pending
 -------
 
@@ -135,6 +206,10 @@ script for LU.b and the wide-line spaces measures the GDS. ``make test``
 holds both on the built GDS instead (``make check-kit-rules``). The screen
 of the high range, whose early strobe must reject a part with Cm2's switch
 stuck open, is not built yet, so the screen is specified with RANGE low.
+The output stage stays class A in this revision. At 125 C, outside the
+four corners of the sign-off, the rising 200 mV step overshoots by up to
+14.5% into 150 pF (ff, 1.32 V, bcs passives, ``make crossings``), against
+the project's 5%; this miss is pending too.
 
 Curves
 ------
@@ -159,7 +234,7 @@ Curves
 
 .. figure:: tidbuf_core_layout.png
 
-   The drawn core, 198.8 x 168.2 um (layout/tidbuf_core.py).
+   The drawn core, 211.3 x 230.6 um (layout/tidbuf_core.py).
 
 Model
 -----
@@ -170,7 +245,7 @@ The model (rtl/tidbuf_model.sv) steps the open-loop transfer
 
 every 0.5 ns in unity-gain feedback. The rising and falling slew limits clamp
 the rate of the dominant integrator, so a large step slews and then settles
-without wind-up. The fitted zero lies 29 to 157 MHz away, far above
+without wind-up. The fitted zero lies 27 to 48 MHz away, far above
 crossover, and its half-plane changes between corners (right half plane at
 tt, ss_cold and ff_cold, left at ss_hot), so it carries little weight. The
 parameters of each corner are in rtl/tidbuf_model_corners.sv, typed out by
@@ -179,6 +254,7 @@ parameter (tt, ss_hot, ss_cold or ff_cold).
 
 The model describes the low range with 150 pF. It has no load or RANGE
 input, and it carries no state for the first stage's large-signal
-recovery, so its 1% settling is shorter than the transistors' (0.13 to
-0.27 us against 0.16 to 0.44 us, run [A]). Use it for the chip's functional
+recovery, so its 1% settling differs from the transistors' (0.18 to
+0.40 us against 0.18 to 0.53 us, and 25% short on the rising edge at
+ss_hot, run [A]). Use it for the chip's functional
 and timing simulations, not to judge settling margin or the high range.

@@ -7,7 +7,11 @@ and a small transfer-function script was used for one of them. No circuit
 simulation was part of the review. A second reading of the plan and the
 specification added cases S1 and S2. Each case below was then run on the
 circuit where its part exists, and the table says which bench or row covers
-it now.
+it now. The failing cases describe the circuit of their time. The figures
+of the fixes and of the covering runs come from run [A] of the datasheet,
+`signoff run signoff/tidbuf.toml` on sources ce19b2e06ed5, 2026-12-25 (core
+extracted), and from `make crossings` on the same sources, unless a row
+says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -34,8 +38,7 @@ it now.
        strobe kicks VTH by 10 mV or more toward FAIL, the whole screen margin.
      - 40 pF of cap_cmim on VTH inside tidbuf_comp. Benches model the tester
        as 1 kOhm and 2 pF.
-     - screen_kick and comp_kick at every corner (the worst is 0.68 mV in the
-       signoff run of 2026-12-24 on commit 2cd0e4f).
+     - screen_kick and comp_kick at every corner (worst 0.68 mV, ff_cold).
    * - R3
      - serious
      - rhigh spans 0.6 to 1.45 of typical Ra over its corners and
@@ -87,8 +90,7 @@ it now.
      - minor
      - Three real poles cannot fit the inner loop's complex pair.
      - The model takes a complex pole pair.
-     - model_ugf at every corner (worst 4.49%, at ss_hot, in the model
-       bench's run on commit 5a358da).
+     - model_ugf at every corner (worst 1.99%, at ss_hot).
    * - S1
      - serious
      - The count starts at the first CLK edge that samples TEST high. If the
@@ -125,9 +127,8 @@ Review of the first circuit
 The first circuit was run at eight crossing corners of the ranges, its loop
 gain was measured a second way, and its cells, decks, logic and documents
 were read as at a design review. Each case was then run again on the mended
-circuit. The figures below come from `signoff run signoff/tidbuf.toml` of
-2026-12-24 on commit fe235fe, with the core extracted, and from `make
-crossings` on the same commit (see the crossing runs document).
+circuit, and the present circuit is judged by the same rows (see the
+first table for the runs, and the crossing runs document).
 
 .. list-table::
    :header-rows: 1
@@ -148,9 +149,9 @@ crossings` on the same commit (see the crossing runs document).
      - The pair's NWell is on VDD, so the body effect lifts its source above
        the fold nodes. The stage-two mirror MN22/MN23 was widened to 16 x 2
        um, because in triode at ff and 125 C it shunted Ra and cut the phase
-       margin. Now 99.5 dB, 2.62 MHz and 60.4 deg at the fast and hot rows
-       (extracted), and 54.9 deg worst at the crossings, with bcs passives
-       at 1.32 V (extracted).
+       margin (stage two has since moved to VSS, see K3). Now 91.8 dB,
+       2.13 MHz and 66.1 deg at the fast and hot rows, and 63.1 deg and
+       11.7 dB worst at the crossings (extracted).
      - Project rows gain_fast_hot, ugf_fast_hot and pm_fast_hot (ff, 125 C,
        1.08 and 1.32 V), gain_levels at 0.15 and 0.35 V at every corner, and
        make crossings.
@@ -162,7 +163,8 @@ crossings` on the same commit (see the crossing runs document).
      - The vbpc replica's triode device MPB went from 2 to 6 um, so the load
        mirror keeps its own saturation voltage and MP6 the rest. MP5, MP6 and
        the replica MPA went to 8 x 1 um for a lower saturation voltage. MP6
-       now has 80 mV to spare at ss_hot. MN3 is judged by the loop rows at
+       then had 80 mV to spare at ss_hot, which was not measured again
+       after stage two moved to VSS. MN3 is judged by the loop rows at
        0.15 V (see P2).
      - loop rows at 0.15 V at every corner, gain_levels.
    * - C3
@@ -182,16 +184,17 @@ crossings` on the same commit (see the crossing runs document).
      - TEST is held low for 9 us before the first screen, and a screen whose
        output starts more than 2 mV from its low level fails. The fault
        vbp_mirror_ratio draws the bias copy MN1 at a tenth of its ratio. That
-       part settles in 4.6 us and is 10.9 mV short at the strobe at tt, so
-       PASS stays low. The design was not slowed.
-     - [[fault]] vbp_mirror_ratio on screen_tt, in CI.
+       part was then 10.9 mV short at the strobe at tt, so PASS stayed low.
+       The design was not slowed.
+     - [[fault]] vbp_mirror_ratio on screen at every corner, in CI (see
+       D4).
    * - C5
      - minor
      - comp_offset ran at 0.25 V only, gain margin was held by no row, the
        kick figure differed between documents, and the noise figure left out
        IREF's noise without saying so.
-     - comp_offset_high at 0.35 V (3.21 mV, 3 sigma of 30), the row
-       gain_margin of at least 8 dB (10.25 dB worst), one kick figure
+     - comp_offset_high at 0.35 V (2.59 mV, 3 sigma of 30), the row
+       gain_margin of at least 8 dB (11.6 dB worst), one kick figure
        (0.68 mV, the worst of comp_kick and screen_kick), and the README
        states that the noise row leaves out IREF.
      - comp_offset_high and gain_margin in CI.
@@ -218,7 +221,8 @@ by hand and with one small loop script.
        at ff, 125 C, 0.15 V and still feed the fold cascodes at ss_cold with
        0.35 V in.
      - The pair's source is raised where it is low, by the body effect of a
-       VDD well. The tail keeps 257 mV of Vsd at ss_cold, 0.35 V, 1.08 V.
+       VDD well. The tail kept 257 mV of Vsd at ss_cold, 0.35 V, 1.08 V,
+       when the fix was made.
      - The fast and hot rows, loop at ss_cold with 0.35 V, and make
        crossings (slow and cold at 1.32 V too).
    * - P2
@@ -262,7 +266,7 @@ by hand and with one small loop script.
        be common-centroid.
      - Two rows of 12 fingers, BAABBAABBA and ABBAABBAAB, ten units per
        device with a dummy at each end.
-     - lvs of tidbuf_core, and offset on the extracted core (1.43 mV).
+     - lvs of tidbuf_core, and offset on the extracted core (1.83 mV).
    * - P8
      - minor
      - Benches share no results, so the model bench must run the transistor
@@ -279,8 +283,8 @@ ran at crossing corners. The cases below that concern the circuit are
 mended. D2, D3 and H4 concern the model and H2 the high range's screen; they
 are not mended yet, and the high range's screen stands in signoff/pending as
 screen_high. H3 concerns the drawn top cell, which is not drawn yet. The
-figures of the fixes come from `signoff run signoff/tidbuf.toml` on commit
-e32a112 (extracted core) unless a row says otherwise.
+figures of the covering runs come from run [A] (see the first table)
+unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -302,34 +306,36 @@ e32a112 (extracted core) unless a row says otherwise.
        longer overloading, the first stage slewed at its full rate and the
        overshoot rose to 20 to 25%, because M30 then needs about 200 uA and
        v1 must swing back through Cm. A rising-slew helper in stage three
-       and an output current of 98 uA (M30 at 7.5 times MP21) supply it.
-       The noise at ss_hot is 20.1 uVrms, and the gain at ss_cold, 0.35 V,
-       1.08 V is 113.6 dB, so the fold keeps its headroom there.
+       and the output stage's current supply it (M30 then at 7.5 times
+       MP21, now at 7.5 times its bias diode MPR, see K3). The noise at
+       ss_hot is 20.2 uVrms, and the gain at 0.15 and 0.35 V is at least
+       95.9 dB at every corner, so the fold keeps its headroom.
      - overshoot_rise and overshoot_fall at every corner with 150 and
-       50 pF (worst 1.90% and 0.23%, ff_cold, 150 pF), overshoot_high at
-       500 pF, noise, gain_levels.
+       50 pF (worst 3.53%, ss_hot, 150 pF, rising, and 0.03% falling),
+       overshoot_high at 500 pF, noise, gain_levels.
    * - D4
      - serious
      - The planted slow part vbp_mirror_ratio rang and was rejected by
        0.9 mV only, and the screen printed no margin.
      - The screen prints VOUT less VTH at the strobe as margin_mv. A new
        slip, tail_width_length (the tail's width and length swapped), is
-       60 to 69 mV short at the strobe at every corner. vbp_mirror_ratio
-       is 1.3 mV short at tt and passes there after the fold repair, so it
-       is now held to the screen at every corner, where ss_hot (14 mV
-       short) and ss_cold (26 mV) reject it. Its comments say so.
+       118 mV short at the strobe at tt. vbp_mirror_ratio was 1.3 mV short
+       at tt after the fold repair, so it is held to the screen at every
+       corner, where it is now 77 to 138 mV short.
      - screen_margin at every corner (worst 10.01 mV), [[fault]]
        tail_width_length on screen_tt, [[fault]] vbp_mirror_ratio on
-       screen. The four-corner figures of both faults are from
-       `signoff sim` on copies of commit e32a112 with each patch applied.
+       screen. The faults' figures are the margin_mv of their runs in
+       run [A].
    * - D5
      - minor
      - The documents named a run made before the leaf schematics were
        redrawn, so the comparator's offset read 3.53 mV against 2.75 mV.
-     - The datasheet's tables are typed out from runs on commit e32a112,
-       the last commit that changed a circuit, deck or script, and the
-       README quotes the same runs.
-     - tools/datasheet.py, with the runs named in the datasheet.
+     - The datasheet's tables are typed out from named runs, and the
+       README quotes the same runs. Each run is named by its command, the
+       digest of the sources that it read and its date, and a document
+       whose digest differs from the tree fails a test (see D7).
+     - tools/datasheet.py, with the runs named in the datasheet, and
+       tests/test_staleness.py.
    * - D6
      - minor
      - The step plot spanned 18 us, so no edge's settling could be seen.
@@ -342,17 +348,142 @@ e32a112 (extracted core) unless a row says otherwise.
      - A plate behind an open switch floats in silicon. Ca2 switched at its
        VSS plate would rise to v2's level and move VOUT by 13 to 36 mV when
        RANGE rose, and ngspice's operating point hides it.
-     - Ca2 keeps its VSS plate and is switched at its Ra-Ca plate. Both off
-       plates are held at replica levels: V1REP and V2REP come from a
-       scaled copy of stages two and three closed on itself, within 1 mV of
-       v1. The Cm2 switch has equal PMOS and NMOS widths, so its gate
-       feedthrough cancels. The range bench starts from a supply ramp.
+     - Ca2 keeps its VSS plate and is switched at its Ra-Ca plate, and in
+       the low range it follows RAC through a 220 kOhm bar, so it joins at
+       the level of RAC itself. The free plate of Cm2 is held at V1REP
+       through a 110 kOhm bar, which keeps Cm2 out of the replica loop.
+       V1REP comes from a copy of one finger of stage two whose own v2 node
+       is held near v2 by a copy of one M3 finger, and it sits 1.4 to
+       3.5 mV below v1 (an operating point of the extracted core, run by
+       hand from the settle decks of run [A]). No replica of v2 is needed. The Cm2 switch has equal
+       PMOS and NMOS widths (8 um each), so its gate feedthrough cancels at
+       the new level of v1. The range bench starts from a supply ramp.
      - range_glitch and range_recover at every corner, both edges (worst
-       0.90 mV, ff_cold, and back within 1 mV at once).
+       3.78 mV, ss_cold, and back within 1 mV in 0.28 us).
    * - H5
      - minor
      - On a 500 pF line the low range has 18 to 48 deg of phase margin, so
        a RANGE that settles after the supply rings the line at power-up.
      - The datasheet states that RANGE must be valid when the supply comes
        up. Start-up with RANGE high into 500 pF is a row.
-     - startup_high at every corner (worst 2.09 us, ss_hot).
+     - startup_high at every corner (worst 2.98 us, ss_cold).
+
+Review of the design with its high load range
+---------------------------------------------
+
+The design with its high load range was read again as at a design review,
+its netlists and waveforms were examined at the four corners, and the core
+ran at ten crossing corners outside CI in both load ranges, where every row
+was met. The cases below are mended in this revision. D9 and D11 concern the
+class-A output stage and its slew helper, and they are left to the class-AB
+stage of a later revision. The figures come from run [A] (see the first table) unless a row
+names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - D7
+     - serious
+     - The README and the datasheet quoted a run of an earlier circuit and
+       said that later changes touched no circuit, while Cm had grown from
+       5.6 to 6.9 pF and the helper's follower had been widened since. The
+       worst unity-gain frequency read 2.14 MHz against 1.72 MHz, the phase
+       margin 65.1 against 69.8 deg, the rising settling 0.44 against
+       0.51 us and the offset 1.82 against 1.75 mV. The crossing runs were
+       two circuits old and had no high range.
+     - Every document names its runs by command, by a 12-digit digest of
+       the folders that the runs read (cells, spice, layout, benches, rtl
+       and signoff, printed by tools/source_digest.py) and by date. Every
+       table and curve was typed out again from runs of the delivered
+       circuit.
+     - tests/test_staleness.py in ``make test``, which fails a document
+       whose stamp differs from the digest of the tree, that names a run by
+       a commit or that lacks a stamp where one is required, and which
+       must reject the planted stale table
+       tests/cases/stale_datasheet_tables.rst.
+   * - D8
+     - minor
+     - The replica loop of the range cell, then a copy of stages two and
+       three closed on itself, is a feedback amplifier whose stability no
+       bench showed. A review run found it stable (61 to 139 deg of phase
+       margin with RANGE low and 74 to 78 deg with RANGE high, and a 0.5 uA
+       kick on V1REP back within 2% in 0.44 to 0.65 us with up to 11.5%
+       overshoot at 125 C). The replica is now a loop of its own (see H1).
+     - The replica bench steps 0.5 uA into V1REP after the buffer has
+       settled from a supply ramp, with Cm2 on it through its hold in the
+       low range. The rows replica_settle (within 2% of the move in at most
+       1 us) and replica_overshoot (at most 15%) hold it in both ranges.
+     - replica_settle and replica_overshoot at every corner, both ranges
+       (worst 0.085 us, ss_hot, RANGE low, and 9.5%, ff_cold, RANGE high).
+   * - D10
+     - serious
+     - The buffer amplified supply ripple from about 3 to 20 MHz. The
+       closed-loop gain from VDD to VOUT with 150 pF peaked at +3.1 dB at tt
+       (near 9 MHz), +3.05 dB at ss_hot and +5.3 dB at ff_cold (near
+       21 MHz), in the band where the chip's switching regulators put their
+       ripple, and no row or curve showed it.
+     - Stage two is referred to VSS (see K3). The rows psrr_peak and
+       psrr_peak_high hold the largest gain from VDD to VOUT from 10 Hz to
+       100 MHz at 0 dB (stretch -10 dB), with 150 pF and RANGE low and with
+       500 pF and RANGE high, and psrr_100k holds the gain at 100 kHz at
+       -30 dB. The datasheet shows the supply rejection, the output
+       impedance and the response to a 100 uA load step.
+     - psrr_peak, psrr_peak_high and psrr_100k at every corner (worst
+       -14.9 dB, -15.9 dB with 500 pF and -34.7 dB at 100 kHz, all at
+       ss_hot), and the curves of run [D] of the datasheet.
+   * - D12
+     - minor
+     - With RANGE low on a 500 pF line the phase margin fell to 47.9 deg at
+       ff, 125 C, 1.08 V (55.5 deg at tt), and with RANGE high on 50 pF it
+       was 85 deg. The datasheet gave the range rule but not what a wrong
+       setting costs.
+     - The load range section of the datasheet states both cases with
+       their run.
+     - Run [E] of the datasheet, outside the sign-off: with RANGE low on
+       500 pF, 42.9 deg at ss_hot (49.8 deg at tt) and 32.2 deg at ff,
+       125 C, 1.08 V; with RANGE high on 50 pF, 84.5 deg at worst.
+
+Review of the plan for the output stage and supply rejection
+------------------------------------------------------------
+
+The plan for the output stage, the supply current and the supply rejection
+was read with the specification, the plan and the netlists of the design
+with its high load range, working the cases by hand and with a linear model
+of the three stages that matched the measured supply rejection at 10 kHz,
+100 kHz and 1 MHz within 0.2 dB. The plan was mended from each finding. K3
+is built in this revision, and the other findings concern the class-AB
+output stage, which is later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - K3
+     - serious
+     - With the stage-two device referred to VDD and Cm from v1 to VOUT,
+       VOUT followed VDD above the crossover. The transfer rose as
+       f / GBW, flattened at 0 dB and peaked with the inner pole pair, so no
+       change of the output stage alone could bring psrr_peak below 0 dB.
+       In closed loop with AC on VDD, v1 followed VDD at -0.08 dB at
+       100 kHz and +0.04 dB at 1 MHz (tt, schematic core).
+     - Stage two is an NMOS common-source device MN21 (8 x 4 um in four
+       fingers, about 20 uA) with its source on VSS, the PMOS mirror MP22,
+       MP23 as its load and MN24 as a 20 uA load from VBN on v2. v1 now
+       sits 0.41 V (ff_cold) to 0.50 V (ss) above VSS. M30 takes v1
+       through Cc (about 4 pF) and its DC level from the diode MPR through
+       RB (about 1.1 MOhm), so the coupling corner sits near 30 kHz, far
+       below GBW / 20.
+     - psrr_peak at every corner (worst -14.9 dB at ss_hot, against +3.1
+       to +5.3 dB before), psrr_100k (-34.7 dB, against -27.6 dB at tt
+       before), and every earlier row of both configurations in run [A].

@@ -349,6 +349,33 @@ Limit cycle under a held sourced load
    1 x 3 um (about 4.4 kOhm) settled the schematic, but the extracted core
    still cycled under the held load at ss_cold and ff_cold, and its rising
    step overshot by 8.1% at ff_cold. No length of RH from 0.7 to 3 um cured
-   both. M30 idled near 75 uA, below the load. MNR now has 14 fingers in
-   place of 10, so M30 idles near 105 uA and M3 keeps conducting under a
-   100 uA load; the extracted core's rising overshoot is then at most 3.5%.
+   both. M30 idled near 88 uA at tt, below the load. MNR now has 14
+   fingers in place of 10, so M30 idles at 117 to 132 uA (an operating
+   point of the schematic core at tt, at ss with 125 C and 1.08 V and at
+   ff with -40 C and 1.32 V, run by hand outside the benches) and M3 keeps
+   conducting under a 100 uA load. The extracted core then settles the
+   load step at every corner, and its rising overshoot is at most 3.5%.
+
+Sink row below the port ends
+   The four extra MNR fingers went into a tenth sink row below the bottom
+   tap. The port verticals (VBN among them) started at the cell's old
+   bottom edge, so the new row's gates were left on a net of their own and
+   LVS failed, and a Via1 on the end of the VBN line broke V1.c1. A port
+   vertical now runs down to its lowest via as well.
+
+Rising overshoot at the fast and hot crossings
+   ``make crossings`` found the rising 200 mV step overshooting at 125 C,
+   worst at ff with bcs capacitors: 14.5% into 150 pF and 10.4% into 500 pF
+   with RANGE high at 1.32 V (extracted core), and 6.1 to 6.4% at four more
+   crossings, against at most 3.5% at the four corners of CI. During the slew M30 rises to about 190 uA through Cc and
+   M3 falls to about 12 uA, which is just above the 10 uA where the slew
+   helper fires, so the helper stays off. M3's gm is then a tenth of its
+   quiescent value, and the inner loop brings v2 back 150 mV only after
+   VOUT has passed its level. Three attempts are recorded on the schematic
+   at ff, 125 C, 1.32 V, bcs passives (13.3% as built): MNR at 10 fingers
+   in place of 14 gave 16.4%, the helper's threshold at twice its current
+   (MI 4 um) 8.5%, and at four times 2.9%. The last puts the helper inside
+   the loop under a held 100 uA load and draws 3 uA more than the 240 uA
+   that the supply row allows, so none was kept. The miss stays on the
+   pending list; the class-AB output stage, whose pull-up from v2 rises
+   continuously as M3's current falls, is the planned fix.

@@ -315,3 +315,43 @@ def test_bad_loadstep_fails(tmp_path, plt, damage, words):
         path.write_text("".join(lines))
     with pytest.raises(datasheet.SheetError, match=words):
         datasheet.plot_loadstep(plt, tmp_path, tmp_path / "out.png")
+
+
+# Load step table, two corners with unequal figures
+def write_loadstep_figures(folder, scale):
+    folder.mkdir(parents=True, exist_ok=True)
+    names = ["load_source_dip_mv", "load_source_recover_us", "load_source_release_mv", "load_source_release_recover_us",
+             "load_sink_bump_mv", "load_sink_recover_us", "load_sink_release_mv", "load_sink_release_recover_us",
+             "load_regulation_source_mv", "load_regulation_sink_mv"]
+    lines = ["core_extracted = 1"] + [f"{name} = {scale * (k + 1):g}" for k, name in enumerate(names)]
+    (folder / "post.log").write_text("\n".join(lines) + "\n")
+
+
+def test_loadstep_table(tmp_path):
+    write_loadstep_figures(tmp_path / "spec" / "loadstep" / "tt", 1.0)
+    write_loadstep_figures(tmp_path / "spec" / "loadstep" / "ss_hot_cload_150p", 2.0)
+    text = datasheet.loadstep_table(tmp_path, "D")
+    rows = {line.split("  ")[0]: line.split() for line in text.splitlines() if line.startswith(("100 uA", "Sunk", "Shift"))}
+    assert rows["100 uA sourced"][-4:] == ["1.00", "2.000", "2.00", "4.000"]
+    assert rows["100 uA sunk"][-4:] == ["5.00", "6.000", "10.00", "12.000"]
+    assert rows["Shift of VOUT, 100 uA sunk"][-2:] == ["10.000", "20.000"]
+    assert "run [D]" in text
+
+
+@pytest.mark.parametrize("damage, words", [("missing", "no run at ss_hot|missing"), ("lacking", "lacks load_sink_bump_mv"),
+                                           ("garbled", "not a number"), ("negative", "not a finite magnitude")])
+def test_bad_loadstep_table_fails(tmp_path, damage, words):
+    write_loadstep_figures(tmp_path / "spec" / "loadstep" / "tt", 1.0)
+    folder = tmp_path / "spec" / "loadstep" / "ss_hot"
+    write_loadstep_figures(folder, 2.0)
+    text = (folder / "post.log").read_text()
+    if damage == "missing":
+        (folder / "post.log").unlink()
+    elif damage == "lacking":
+        (folder / "post.log").write_text(text.replace("load_sink_bump_mv", "load_sink_bmp_mv"))
+    elif damage == "garbled":
+        (folder / "post.log").write_text(text.replace("= 10\n", "= 1O\n"))
+    else:
+        (folder / "post.log").write_text(text.replace("load_sink_bump_mv = 10", "load_sink_bump_mv = -10"))
+    with pytest.raises(datasheet.SheetError, match=words):
+        datasheet.loadstep_table(tmp_path, "D")

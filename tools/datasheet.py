@@ -39,6 +39,10 @@ AMPLIFIER = [
     ("Start-up after the supply", {"schematic": ["startup"], "extracted": ["startup"]}),
     ("Input offset, 3 sigma of 30 samples", {"schematic": ["offset"], "extracted": ["offset"]}),
     ("Supply current, IREF excluded", {"schematic": ["supply"], "extracted": ["supply"]}),
+    ("Largest gain from VDD to VOUT, 10 Hz to 100 MHz", {"schematic": ["psrr_peak"], "extracted": ["psrr_peak"]}),
+    ("Gain from VDD to VOUT at 100 kHz", {"schematic": ["psrr_100k"], "extracted": ["psrr_100k"]}),
+    ("Replica of v1 back within 2% after a kick", {"schematic": ["replica_settle"], "extracted": ["replica_settle"]}),
+    ("Replica of v1, swing past its level", {"schematic": ["replica_overshoot"], "extracted": ["replica_overshoot"]}),
     ("Model UGF against the transistors", {"model": ["model_ugf"]}),
 ]
 
@@ -54,6 +58,7 @@ HIGH = [
     ("Overshoot, worse edge, 500 pF", {"schematic": ["overshoot_high"], "extracted": ["overshoot_high"]}),
     ("Start-up after the supply, 500 pF", {"schematic": ["startup_high"], "extracted": ["startup_high"]}),
     ("Supply current, IREF excluded", {"schematic": ["supply_high"], "extracted": ["supply_high"]}),
+    ("Largest gain from VDD to VOUT, 500 pF", {"schematic": ["psrr_peak_high"], "extracted": ["psrr_peak_high"]}),
     ("Move of VOUT when RANGE changes", {"schematic": ["range_glitch"], "extracted": ["range_glitch"]}),
     ("Back within 1 mV after RANGE changes", {"schematic": ["range_recover"], "extracted": ["range_recover"]}),
 ]
@@ -93,7 +98,8 @@ LAYOUT = [
     ("Places under the wide-line space", "wide_space"),
 ]
 
-STRETCH = {"gain": "gain_stretch", "noise": "noise_stretch"}
+STRETCH = {"gain": "gain_stretch", "noise": "noise_stretch", "psrr_peak": "psrr_peak_stretch",
+           "psrr_peak_high": "psrr_peak_high_stretch"}
 
 # Curves at 0.25 V, RANGE low and 150 pF
 CURVE_SETTINGS = {"cload": 150e-12, "range": 0, "vref": 0.25}
@@ -491,6 +497,53 @@ def plot_loadstep(plt, run, out):
     return curves
 
 
+# Load step figures of the loadstep bench, edge by edge
+LOADSTEP_EDGES = [
+    ("100 uA sourced", "load_source_dip_mv", "load_source_recover_us"),
+    ("Sourced load released", "load_source_release_mv", "load_source_release_recover_us"),
+    ("100 uA sunk", "load_sink_bump_mv", "load_sink_recover_us"),
+    ("Sunk load released", "load_sink_release_mv", "load_sink_release_recover_us"),
+]
+LOADSTEP_HELD = [("Shift of VOUT, 100 uA sourced", "load_regulation_source_mv"),
+                 ("Shift of VOUT, 100 uA sunk", "load_regulation_sink_mv")]
+
+
+def read_figures(path):
+    if not path.is_file():
+        raise SheetError(f"{path} is missing")
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        name, sign, value = line.partition(" = ")
+        if not sign:
+            continue
+        try:
+            figures[name.strip()] = float(value)
+        except ValueError:
+            raise SheetError(f"{path}: {line.strip()} is not a number") from None
+    return figures
+
+
+def loadstep_table(run, label):
+    figures = {}
+    for corner in LOADSTEP_CORNERS:
+        path = curve_folder(run, "loadstep", corner) / "post.log"
+        figures[corner] = read_figures(path)
+        needed = [name for _, *names in LOADSTEP_EDGES for name in names] + [name for _, name in LOADSTEP_HELD]
+        missing = [name for name in needed if name not in figures[corner]]
+        if missing:
+            raise SheetError(f"{path} lacks {', '.join(missing)}")
+        if not all(math.isfinite(figures[corner][name]) and figures[corner][name] >= 0 for name in needed):
+            raise SheetError(f"{path} holds a figure that is not a finite magnitude")
+    headers = ["Edge"] + [f"{what}, {corner}" for corner in LOADSTEP_CORNERS for what in ("move (mV)", "within 1 mV (us)")]
+    lines = [[edge] + [f"{figures[corner][name]:.{digits}f}" for corner in LOADSTEP_CORNERS
+                       for name, digits in ((move, 2), (recover, 3))]
+             for edge, move, recover in LOADSTEP_EDGES]
+    lines += [[held] + [item for corner in LOADSTEP_CORNERS for item in (f"{figures[corner][name]:.3f}", "")]
+              for held, name in LOADSTEP_HELD]
+    return "\n".join([".. Typed out by tools/datasheet.py from the run named below. Rerun it rather than edit.", "",
+                      f"From run [{label}], 150 pF, RANGE low, 0.25 V.", "", table(headers, lines), ""])
+
+
 def plot_screen(plt, run, out):
     columns = read_columns(run / "spec" / "screen" / "tt" / "screen.txt", 8)
     time = [t * 1e6 for t in columns[0]]
@@ -563,11 +616,14 @@ def main():
         if curves["loadstep"]:
             plot_loadstep(plt, curves["loadstep"], arguments.out / "datasheet_loadstep.png")
             plots += 1
+            steps = loadstep_table(curves["loadstep"], runs["curves"]["label"])
     except (SheetError, source_digest.DigestError, OSError, KeyError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         sys.exit(1)
 
     (arguments.out / "datasheet_tables.rst").write_text(text)
+    if curves["loadstep"]:
+        (arguments.out / "datasheet_loadstep.rst").write_text(steps)
     print(f"datasheet: wrote {arguments.out / 'datasheet_tables.rst'} and {plots} plots", file=sys.stderr)
 
 
