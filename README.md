@@ -307,7 +307,7 @@ documents):
     make test
 
 This command takes the sequencer through the kit's OpenROAD flow on two
-cores into build/flow (about 4 minutes), and `make all` runs it too:
+cores into build/flow (about 2 minutes), and `make all` runs it too:
 
     make flow
 
@@ -321,7 +321,7 @@ Keep the pin order of a cell's symbol when you edit it. xschem takes the
 cells by position.
 
 These commands draw the core alone, and run the shortest bench of each block
-at the crossings outside CI (about 12 minutes on 7 cores):
+at the crossings outside CI (about 15 minutes with `CROSSINGS_JOBS=8`, the flow included):
 
     make layout
     make crossings
@@ -347,40 +347,49 @@ runs `make test`.
 
 ## CI time
 
-Measured on this 8-core machine on 2026-12-24. The configurations' times are
-from their `signoff run` in the work tree on commit 7ccae77:
-signoff/tidbuf.toml with `-j 6` while other jobs used two to four cores, and
-signoff/tidbuf_core.toml with signoff's default. Each bench's time is from
-one `signoff sim -j 1 CONFIG BENCH --corner tt` on commit 118b50f, which adds
-about 1 s of its own, except model, seq_bench and seq_flow, which were timed
-on the commits that added them. The flow's time is from `make flow` on
-commit faa7fff.
+Measured on this 8-core machine on 2026-12-25, on sources ce19b2e06ed5.
+`signoff run signoff/tidbuf.toml -j 5` ran while `signoff sim` on three
+more cores made run [B] for its first 4 minutes, and `signoff run
+signoff/tidbuf_core.toml -j 3` while that run went on. The flow's time is
+from `make flow` into an empty build/flow, and the build's from `make
+netlists layout cosim` in a fresh clone. Each bench's time is from one
+`signoff sim -j 1 CONFIG BENCH --corner tt` alone on the machine, which
+adds about 1 s of its own, with the runs that its rows ask for at tt; a
+bench with mismatch samples ran with `--samples 2`, where CI runs 30 (the
+offset bench with 30 took 71 s, and comp_offset with 30 was stopped after
+226 s). kit_rules exits with an error under `signoff sim` because its
+figures are pending (see Results).
 
 | Step | Wall time |
 |---|---|
-| `make clean all` (netlists, the drawn core and the sequencer build) | 8 s |
-| `make flow` from an empty build/flow, part of `make all`, on two cores | 2 min 48 s |
-| `signoff run signoff/tidbuf.toml`, its rows | 12 min 48 s |
-| the same run's five planted faults | 7 min 15 s |
-| `signoff run signoff/tidbuf_core.toml`, with DRC, LVS, extraction and its fault | 23 s |
-| `make test` | 41 s |
+| `make netlists layout cosim` (netlists, the drawn core and the co-simulation build) | 3 s |
+| `make flow` from an empty build/flow, part of `make all` | 2 min 12 s |
+| `signoff run signoff/tidbuf.toml`, its 64 rows | 13 min 14 s |
+| the same run's eight planted faults | 7 min 43 s |
+| `signoff run signoff/tidbuf_core.toml`, with DRC, LVS, extraction and its fault | 24 s |
+| `make test` | 1 min 5 s |
 
 | Bench, at tt | Runs | Wall time |
 |---|---|---|
-| loop (.ac, extracted core) | one load and level at 27 C and two at 125 C | 12.0 s |
-| noise (.noise) | one | 4.4 s |
-| offset (.op) | two mismatch samples, the fewest that signoff takes | 5.9 s |
-| tgate_ron | one | 2.2 s |
-| iq (20 us transient) | one | 10.2 s |
-| startup (30 us transient) | one | 24.1 s |
-| settle (18 us transient) | one load | 32.0 s |
-| strobe_edge | one | 21.1 s |
-| screen (21 us transient with d_cosim) | one | 138.0 s |
-| comp_offset (eleven strobes of a trip search) | two mismatch samples at one level | 84.9 s |
-| comp_resolve (four strobes and a TEST pulse) | one input level | 77.0 s |
-| seq_reset (Icarus) | one | 1.2 s |
-| seq_flow (OpenSTA on the routed sequencer) | one | 2.0 s |
-| seq_bench (Icarus, sequencer and model) | one | 2.1 s |
-| model (.ac and 18 us transient, fit, two Icarus runs) | one | 46 s |
-| core_loop (.ac, extracted core) | one load | 6.5 s |
-| kit_rules (GDS) | one | 3.4 s |
+| loop (.ac, extracted core) | 27: the 150 pF, 50 pF, high-range and fast-and-hot rows at three levels | 131.0 s |
+| noise (.noise) | two: each range | 9.2 s |
+| offset (.op) | two mismatch samples (`--samples 2`), the fewest that signoff takes | 6.7 s |
+| iq (20 us transient) | two: each range | 16.3 s |
+| startup (30 us transient) | two: each range | 38.2 s |
+| settle (18 us transient) | four load settings: the rows' default, 150, 50 and 500 pF | 123.7 s |
+| range (RANGE steps after a supply ramp) | one | 26.6 s |
+| psrr (.ac on the supply) | two: each range | 11.1 s |
+| zout (.ac into VOUT) | one | 5.2 s |
+| loadstep (45 us transient) | one | 64.0 s |
+| replica (30 us transient with a kick) | two: each range | 88.2 s |
+| screen (21 us transient with d_cosim) | one | 106.9 s |
+| comp_offset (eleven strobes of a trip search) | two mismatch samples at each of two levels (`--samples 2`) | 87.3 s |
+| comp_resolve (four strobes and a TEST pulse) | two input levels | 70.6 s |
+| tgate_ron | one | 1.3 s |
+| strobe_edge | one | 11.0 s |
+| model (.ac and 18 us transient, fit, two Icarus runs) | one | 37.3 s |
+| seq_reset (Icarus) | one | 0.6 s |
+| seq_bench (Icarus, sequencer and model) | one | 1.7 s |
+| seq_flow (OpenSTA on the routed sequencer) | one | 1.1 s |
+| core_loop (.ac, extracted core) | two loads | 8.9 s |
+| kit_rules (GDS) | one | 3.9 s |
