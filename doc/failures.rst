@@ -274,9 +274,9 @@ PCell race between fault builds
    temporary folder inside the build.
 
 Overshoot at the fast and hot crossings
-   `make crossings` on commit 9a8ac37 found the rising overshoot into
-   150 pF above 5% at six of the eighteen crossings, worst 7.1% at ff,
-   125 C, 1.08 V with bcs passives. There the loop has 60 deg of phase
+   `make crossings` on the circuit of that time found the rising
+   overshoot into 150 pF above 5% at six of the eighteen crossings, worst
+   7.1% at ff, 125 C, 1.08 V with bcs passives. There the loop had 60 deg of phase
    margin and the last part of the step is mostly its linear response, so
    more output current did not help (8.8% with M30 at ten times MP21). Cm
    went from 61 to 68 um a side (5.6 to 6.9 pF) and the helper's follower
@@ -378,4 +378,7 @@ Rising overshoot at the fast and hot crossings
    the loop under a held 100 uA load and draws 3 uA more than the 240 uA
    that the supply row allows, so none was kept. The miss stays on the
    pending list; the class-AB output stage, whose pull-up from v2 rises
-   continuously as M3's current falls, is the planned fix.
+   continuously as M3's current falls, is the planned fix. A larger Cm
+   mended the earlier overshoot at these crossings, but the unity-gain
+   frequency at ss_hot now keeps only 13% over its limit (1.70 against
+   1.5 MHz), which a larger Cm would spend.
