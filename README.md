@@ -326,6 +326,9 @@ at the crossings outside CI (about 15 minutes with `CROSSINGS_JOBS=8`, the flow 
     make layout
     make crossings
 
+`make crossings` writes its tables to build/crossings/ and then fails if any
+row missed at a crossing.
+
 CI (.ci/run) installs what it needs, builds everything from source, runs
 `signoff run` on each configuration in signoff/, prints signoff/pending and
 runs `make test`.
