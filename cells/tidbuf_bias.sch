@@ -12,12 +12,12 @@ the pin from vbn} 340 120 0 0 0.2 0.2 {layer=8}
 T {1.35 pF vbn
 decoupling} 395 345 0 0 0.2 0.2 {layer=8}
 T {wire load} 515 345 0 0 0.2 0.2 {layer=8}
-T {5 uA copy of IREF} 715 165 0 0 0.2 0.2 {layer=8}
+T {3 uA, three fifths of IREF} 715 165 0 0 0.2 0.2 {layer=8}
 T {0.5 uA/um, the density
 of every vbp copy} 360 -200 0 0 0.2 0.2 {layer=8}
 T {vbp decoupling to
 the rail it follows} 460 -310 0 0 0.2 0.2 {layer=8}
-T {5 uA copy of IREF} 955 235 0 0 0.2 0.2 {layer=8}
+T {3 uA, three fifths of IREF} 955 235 0 0 0.2 0.2 {layer=8}
 T {replica of the load cascodes
 at their density} 1035 -215 0 0 0.2 0.2 {layer=8}
 T {triode, gives the load mirror
@@ -26,7 +26,7 @@ leaves the rest to MP5 and MP6} 1035 -360 0 0 0.2 0.2 {layer=8}
 T {vbpc decoupling} 1275 -80 0 0 0.2 0.2 {layer=8}
 T {wire load} 1315 130 0 0 0.2 0.2 {layer=8}
 T {wire load} 1435 -10 0 0 0.2 0.2 {layer=8}
-T {5 uA copy of MP1} 1690 -190 0 0 0.2 0.2 {layer=8}
+T {3 uA copy of MP1} 1690 -190 0 0 0.2 0.2 {layer=8}
 T {replica of the fold cascodes
 at their density} 1690 30 0 0 0.2 0.2 {layer=8}
 T {triode, its drop tracks the
@@ -128,20 +128,20 @@ C {sg13g2_pr/rhigh.sym} 320 220 0 0 {name=R0 w=0.5u l=18u model=rhigh body=VSS s
 C {lab_wire.sym} 460 280 0 0 {name=l5 lab=VBN}
 C {sg13g2_pr/cap_cmim.sym} 380 310 0 0 {name=C0 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 500 310 0 0 {name=CW0 model=cparasitic C=20f spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 180 0 0 {name=MN1 l=8u w=15u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -160 0 0 {name=MP1 l=2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 180 0 0 {name=MN1 l=8u w=9u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -160 0 0 {name=MP1 l=2u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_wire.sym} 620 40 0 1 {name=l10 lab=VBP}
 C {sg13g2_pr/cap_cmim.sym} 740 -260 0 0 {name=C1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 180 0 0 {name=MN7 l=8u w=15u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 -190 0 0 {name=MPA l=1u w=28u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 -320 0 0 {name=MPB l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 180 0 0 {name=MN7 l=8u w=9u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 -190 0 0 {name=MPA l=1u w=16.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 -320 0 0 {name=MPB l=2u w=3.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_wire.sym} 940 -255 0 1 {name=l15 lab=XP}
 C {lab_wire.sym} 940 60 0 1 {name=l16 lab=VBPC}
 C {sg13g2_pr/cap_cmim.sym} 1260 -40 0 0 {name=C3 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1300 100 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -160 0 0 {name=MP2 l=2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 60 0 0 {name=MNA l=1u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 180 0 0 {name=MNB l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -160 0 0 {name=MP2 l=2u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 60 0 0 {name=MNA l=1u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 180 0 0 {name=MNB l=8u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 1560 120 0 1 {name=l22 lab=XN}
 C {lab_pin.sym} 1400 -160 0 0 {name=l23 lab=VBP}
 C {sg13g2_pr/cap_cpara.sym} 1420 -40 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}

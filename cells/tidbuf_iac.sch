@@ -11,9 +11,11 @@ quarter above the first 5.6 pF,
 so that the fast and hot
 crossings keep their overshoot
 under 5% into 150 pF} 470 -110 0 0 0.2 0.2 {layer=8}
-T {Ra 70 kOhm sets the inner
-loop at gm2 Ra gm3 / CL} 40 120 0 0 0.2 0.2 {layer=8}
-T {Ca 2 pF, Ra-Ca doublet
+T {Ra 210 kOhm sets the inner
+loop at gm2 Ra gm3 / CL, three times
+the class-A stage's Ra for a gm3
+near 0.5 mS} 40 120 0 0 0.2 0.2 {layer=8}
+T {Ca 0.66 pF, Ra-Ca doublet
 near 1.1 MHz} 630 250 0 0 0.2 0.2 {layer=8}
 T {high range, switched in by tidbuf_range} 780 -300 0 0 0.3 0.3 {}
 T {Cm2 14 pF as four 48.3 um units, because
@@ -21,9 +23,9 @@ one MIM may not exceed 5625 um2; bottom
 plate on VOUT like Cm; joins Cm in the high
 range (19.6 pF), so the gain-bandwidth falls
 about 3.5 times for loads up to 500 pF} 920 -210 0 0 0.2 0.2 {layer=8}
-T {Ca2 5 pF, raises Ca 3.5 times in the
+T {Ca2 5 pF, raises Ca eight times in the
 high range, which keeps the Ra-Ca zero
-near 0.35 MHz well below the slower
+near 0.13 MHz well below the slower
 inner loop} 730 30 0 0 0.2 0.2 {layer=8}
 T {a port, because Ca2's
 switch joins it here} 80 250 0 0 0.2 0.2 {layer=8}
@@ -52,8 +54,8 @@ C {ipin.sym} 60 -140 0 0 {name=p1 lab=V1}
 C {sg13g2_pr/cap_cmim.sym} 400 -80 0 0 {name=CM model=cap_cmim w=68u l=68u m=1 spiceprefix=X}
 C {opin.sym} 640 0 0 0 {name=p3 lab=VOUT}
 C {ipin.sym} 60 80 0 0 {name=p4 lab=V2}
-C {sg13g2_pr/rhigh.sym} 240 140 0 0 {name=RA w=1u l=49u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 560 270 0 0 {name=CA model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 240 140 0 0 {name=RA w=1u l=147u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 560 270 0 0 {name=CA model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
 C {lab_wire.sym} 400 240 0 0 {name=l7 lab=RAC}
 C {iopin.sym} 60 240 0 1 {name=p8 lab=RAC}
 C {sg13g2_pr/cap_cmim.sym} 800 -180 0 0 {name=CM2 model=cap_cmim w=48.3u l=48.3u m=4 spiceprefix=X}

@@ -15,21 +15,23 @@ T {replica of stage two} 600 -340 0 0 0.3 0.3 {}
 T {level loop on VZ} 1280 -340 0 0 0.3 0.3 {}
 T {Cm2 switch and hold} 2140 -340 0 0 0.3 0.3 {}
 T {Ca2 switch and hold} 3060 -340 0 0 0.3 0.3 {}
-T {one finger of MP22,
-mirror diode} 740 -230 0 0 0.2 0.2 {layer=8}
-T {one finger of MP23} 1060 -230 0 0 0.2 0.2 {layer=8}
-T {one finger of MN21, its gate
-on V1REP as MN21's is on v1} 740 120 0 0 0.2 0.2 {layer=8}
-T {a quarter of MN24} 1060 125 0 0 0.2 0.2 {layer=8}
+T {a quarter of a finger
+of MP22, mirror diode} 740 -230 0 0 0.2 0.2 {layer=8}
+T {a quarter of a finger
+of MP23} 1060 -230 0 0 0.2 0.2 {layer=8}
+T {0.8 um at MN21's density
+(2 uA), its gate on V1REP
+as MN21's is on v1} 740 120 0 0 0.2 0.2 {layer=8}
+T {a tenth of MN24} 1060 125 0 0 0.2 0.2 {layer=8}
 T {1.35 pF, dominant pole
 of the replica loop} 1310 100 0 0 0.2 0.2 {layer=8}
-T {one finger of M3, holds VZ
-near v2, so MR24 works at
-MN24's drain voltage} 1480 140 0 0 0.2 0.2 {layer=8}
-T {three fingers of M30 on VB30,
+T {holds VZ near v2, so MR24
+works at MN24's drain voltage} 1480 140 0 0 0.2 0.2 {layer=8}
+T {two fingers of M30 on VB30,
 feeds the diode and MRZ} 1540 -130 0 0 0.2 0.2 {layer=8}
 T {diode, low impedance
-at V1REP} 1770 140 0 0 0.2 0.2 {layer=8}
+at V1REP, a quarter
+of MR21} 1770 140 0 0 0.2 0.2 {layer=8}
 T {Cm2's switch, joins Cm2 to v1 in
 the high range, 8 um each is enough
 because v1 sits low (0.40 to 0.50 V)
@@ -165,14 +167,14 @@ C {ipin.sym} 60 -160 0 0 {name=p5 lab=VB30}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -80 0 0 {name=MIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 80 0 0 {name=MIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 0 0 1 {name=l6 lab=RANGEB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 80 0 0 {name=MR21 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 -80 0 1 {name=MR22 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -80 0 0 {name=MR23 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 80 0 0 {name=MR24 l=8u w=15u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 80 0 0 {name=MR21 l=4u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -80 0 1 {name=MR22 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -80 0 0 {name=MR23 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 80 0 0 {name=MR24 l=8u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1300 190 0 0 {name=CZ model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 80 0 0 {name=MRZ l=0.25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1720 80 0 1 {name=MRD l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -80 0 0 {name=MRS l=0.5u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 80 0 1 {name=MRD l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -80 0 0 {name=MRS l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 80 0 0 {name=l7 lab=V1REP}
 C {lab_pin.sym} 960 80 0 0 {name=l8 lab=VBN}
 C {lab_wire.sym} 760 -20 0 0 {name=l9 lab=N2R}
