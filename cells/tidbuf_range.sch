@@ -25,7 +25,8 @@ as MN21's is on v1} 740 120 0 0 0.2 0.2 {layer=8}
 T {a tenth of MN24} 1060 125 0 0 0.2 0.2 {layer=8}
 T {1.35 pF, dominant pole
 of the replica loop} 1310 100 0 0 0.2 0.2 {layer=8}
-T {holds VZ near v2, so MR24
+T {at M3's density (2.5 uA/um),
+holds VZ near v2, so MR24
 works at MN24's drain voltage} 1480 140 0 0 0.2 0.2 {layer=8}
 T {two fingers of M30 on VB30,
 feeds the diode and MRZ} 1540 -130 0 0 0.2 0.2 {layer=8}
@@ -172,7 +173,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 740 -80 0 1 {name=MR22 l=1u w=2u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -80 0 0 {name=MR23 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 80 0 0 {name=MR24 l=8u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1300 190 0 0 {name=CZ model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 80 0 0 {name=MRZ l=0.25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 80 0 0 {name=MRZ l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 80 0 1 {name=MRD l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -80 0 0 {name=MRS l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 80 0 0 {name=l7 lab=V1REP}
