@@ -1,5 +1,5 @@
 tidbuf loop gain by voltage injection
-.param vref=0.25 cload=150p range=0
+.param vref=0.25 cload=150p range=0 iload=0
 .include spice/tidbuf_core.spice
 .include build/cells/tidbuf_bias.spice
 .include build/cells/tidbuf_tgate.spice
@@ -30,6 +30,8 @@ vinj inm vout dc 0 ac 1
 xcomp vdd 0 vout vth 0 0 decision tidbuf_comp
 vth vth 0 {vref - 0.01}
 cline vout 0 {cload}
+* held load, sourced by the buffer when positive
+iload vout 0 {iload}
 
 .control
 op

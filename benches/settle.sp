@@ -26,5 +26,6 @@ cline vout 0 {cload}
 .control
 tran 2n 18u
 wrdata settle.txt v(src) v(vout)
+wrdata supply.txt i(vdd)
 .endc
 .end

@@ -39,6 +39,9 @@ AMPLIFIER = [
     ("Start-up after the supply", {"schematic": ["startup"], "extracted": ["startup"]}),
     ("Input offset, 3 sigma of 30 samples", {"schematic": ["offset"], "extracted": ["offset"]}),
     ("Supply current, IREF excluded", {"schematic": ["supply"], "extracted": ["supply"]}),
+    ("Supply current, project's budget", {"schematic": ["supply_budget"], "extracted": ["supply_budget"]}),
+    ("Supply-current peaks in the rising step, 150 and 50 pF", {"schematic": ["slew_peaks"], "extracted": ["slew_peaks"]}),
+    ("Phase margin, held 100 uA sourced and sunk", {"schematic": ["pm_load"], "extracted": ["pm_load"]}),
     ("Largest gain from VDD to VOUT, 10 Hz to 100 MHz", {"schematic": ["psrr_peak"], "extracted": ["psrr_peak"]}),
     ("Gain from VDD to VOUT at 100 kHz", {"schematic": ["psrr_100k"], "extracted": ["psrr_100k"]}),
     ("Replica of v1 back within 2% after a kick", {"schematic": ["replica_settle"], "extracted": ["replica_settle"]}),
@@ -58,6 +61,7 @@ HIGH = [
     ("Overshoot, worse edge, 500 pF", {"schematic": ["overshoot_high"], "extracted": ["overshoot_high"]}),
     ("Start-up after the supply, 500 pF", {"schematic": ["startup_high"], "extracted": ["startup_high"]}),
     ("Supply current, IREF excluded", {"schematic": ["supply_high"], "extracted": ["supply_high"]}),
+    ("Supply current, project's budget", {"schematic": ["supply_budget_high"], "extracted": ["supply_budget_high"]}),
     ("Largest gain from VDD to VOUT, 500 pF", {"schematic": ["psrr_peak_high"], "extracted": ["psrr_peak_high"]}),
     ("Move of VOUT when RANGE changes", {"schematic": ["range_glitch"], "extracted": ["range_glitch"]}),
     ("Back within 1 mV after RANGE changes", {"schematic": ["range_recover"], "extracted": ["range_recover"]}),
@@ -99,7 +103,8 @@ LAYOUT = [
 ]
 
 STRETCH = {"gain": "gain_stretch", "noise": "noise_stretch", "psrr_peak": "psrr_peak_stretch",
-           "psrr_peak_high": "psrr_peak_high_stretch"}
+           "psrr_peak_high": "psrr_peak_high_stretch", "supply_budget": "supply_budget_stretch",
+           "supply_budget_high": "supply_budget_high_stretch"}
 
 # Curves at 0.25 V, RANGE low and 150 pF
 CURVE_SETTINGS = {"cload": 150e-12, "range": 0, "vref": 0.25}
