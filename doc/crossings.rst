@@ -34,23 +34,25 @@ Results
 
 The tables hold the worst figure of each row at each corner. They were
 typed out by tools/crossings_table.py from the values of `make crossings`
-on sources ce19b2e06ed5, 2026-12-25, where the core ran as its extraction
+on sources 095d7171b277, 2026-12-25, where the core ran as its extraction
 (every run printed core_extracted = 1) and the bias, gates, strobe buffer
-and comparator as schematics. The signoff sim of the blocks ended with two
-rows missed, so `make crossings` stopped there, and its screen and table
-steps were then run by hand with the same commands.
+and comparator as schematics. The signoff sim of the blocks ended with
+rows missed, and `make crossings` then ran its screen and table steps and
+failed, as it should.
 
-Every figure meets its limit except the rising overshoot at 125 C, against
-5%: into 150 pF with RANGE low it is 12.7 to 14.5% at ff with bcs
-capacitors, 6.1 to 6.4% at ff with bcs resistors and wcs capacitors, and
-6.2% at ss, 1.08 V with bcs passives; into 500 pF with RANGE high it is 8.1
-to 10.4% at ff with bcs capacitors. During that slew M3 falls to about
-12 uA, just above the 10 uA where the slew helper fires, and the inner loop
-recovers late. The miss stands on the pending list as crossings_overshoot,
-and the design failures document records its cause and the three attempts
-made. The class-AB output stage of a later revision replaces the helper.
+Every figure meets its limit except three. The rising 200 mV step still
+overshoots at 125 C with ff transistors and bcs capacitors: 13.0% into
+150 pF at 1.08 V with wcs resistors, 10.5% with bcs resistors, 7.8 and
+10.4% at 1.32 V, and 10.0% into 500 pF with RANGE high, against 5% (14.5%
+and 10.4% before the class-AB stage). The phase margin with a held 100 uA
+sourced load falls to 35.5 to 40.3 deg at ff, 125 C, 1.32 V, against
+50 deg; it holds at every other crossing (54.5 deg at worst). The stretch
+gain of 95 dB at 0.25 V is missed at eight fast and hot crossings (94.8 dB
+at worst), while the gain row of 85 dB holds. The two misses stand on the
+pending list as crossings_overshoot and crossings_pm_load, and the design
+failures document records the attempts made on the overshoot.
 
-.. list-table:: make crossings on sources ce19b2e06ed5, 2026-12-25
+.. list-table:: make crossings on sources 095d7171b277, 2026-12-25
    :header-rows: 1
 
    * - Corner
@@ -71,318 +73,318 @@ made. The class-AB output stage of a later revision replaces the helper.
      - Overshoot rise (%)
      - Overshoot fall (%)
    * - ss_cold_1v32_rwcw
-     - 109.6
-     - 111.6
-     - 2.679
-     - 72.97
-     - 13.42
-     - 1.424
+     - 108.8
+     - 110.1
+     - 2.641
+     - 66.95
+     - 11.7
+     - 1.355
      - 0.191
      - 0.1266
      - 0.1103
      - 11.52
      - 1
      - 0.4457
-     - 0.2705
-     - 0.2892
-     - 0.005817
-     - 0.003504
+     - 0.2659
+     - 0.2763
+     - 0.004522
+     - 0.0019
    * - ss_hot_1v08_rbcb
-     - 95.85
-     - 99.84
-     - 2.095
-     - 64.56
-     - 12.07
-     - 1.263
+     - 95.9
+     - 98.31
+     - 1.984
+     - 57.5
+     - 10.18
+     - 0.8368
      - 0.5014
      - 0.1739
      - 0.162
      - 18.94
      - 1
      - 0.2456
-     - 0.4585
-     - 0.3197
-     - 6.235
-     - 0.03116
+     - 0.3729
+     - 0.2745
+     - 2.723
+     - 0.3962
    * - ss_hot_1v08_rwcb
-     - 95.85
-     - 99.84
-     - 2.051
-     - 67.38
-     - 12.74
-     - 1.682
+     - 95.92
+     - 98.34
+     - 1.983
+     - 60.01
+     - 10.77
+     - 1.144
      - 0.5014
      - 0.1739
      - 0.162
      - 18.94
      - 1
      - 0.2456
-     - 0.4328
-     - 0.3112
-     - 3.933
-     - 0.01404
+     - 0.3569
+     - 0.2811
+     - 2.219
+     - 0.1661
    * - ss_hot_1v08_rwcw
-     - 95.85
-     - 99.84
-     - 1.671
-     - 71.74
-     - 14.59
-     - 1.856
+     - 95.92
+     - 98.34
+     - 1.627
+     - 65.7
+     - 12.54
+     - 1.31
      - 0.5014
      - 0.1782
      - 0.166
      - 19.39
      - 1
      - 0.2108
-     - 0.4744
-     - 0.4138
-     - 0.1319
-     - 0.01156
+     - 0.3333
+     - 0.3763
+     - 0.2483
+     - 0.04929
    * - ss_cold_1v08_rbcb
-     - 107.7
-     - 109.5
-     - 3.124
-     - 67.5
-     - 12.17
-     - 1.105
+     - 106.5
+     - 107.6
+     - 3.037
+     - 56.65
+     - 9.966
+     - 0.9723
      - 0.6272
      - 0.1454
      - 0.1345
      - 15.88
      - 1
      - 0.4647
-     - 0.2254
-     - 0.2392
-     - 1.095
-     - 0.00999
+     - 0.2988
+     - 0.225
+     - 2.021
+     - 0.4268
    * - ss_cold_1v08_rbcw
-     - 107.7
-     - 109.5
-     - 2.551
-     - 71.75
-     - 13.99
-     - 1.273
+     - 106.5
+     - 107.6
+     - 2.496
+     - 63.01
+     - 11.69
+     - 1.168
      - 0.6272
      - 0.1493
      - 0.1381
      - 16.14
      - 1
      - 0.4107
-     - 0.2499
-     - 0.3091
-     - 0.01006
-     - 0.008118
+     - 0.2777
+     - 0.2898
+     - 0.6708
+     - 0.01276
    * - ss_cold_1v08_rwcb
+     - 106.5
      - 107.7
-     - 109.5
-     - 3.084
-     - 69.59
-     - 11.94
-     - 1.506
+     - 3.019
+     - 58.84
+     - 10.08
+     - 1.257
      - 0.6272
      - 0.1454
      - 0.1345
      - 15.88
      - 1
      - 0.4647
-     - 0.236
-     - 0.2423
-     - 3.639
-     - 0.004695
+     - 0.2942
+     - 0.2271
+     - 1.883
+     - 0.3268
    * - ff_hot_1v08_rbcb
-     - 92.1
-     - 96.82
-     - 2.179
-     - 63.47
-     - 11.84
-     - 0.8375
+     - 91.48
+     - 94.94
+     - 2.068
+     - 59.33
+     - 10.4
+     - 0.6056
      - 0.3152
      - 0.1445
      - 0.1457
      - 16.39
      - 1
      - 0.3037
-     - 0.4832
-     - 0.2833
-     - 13.96
-     - 0.02668
+     - 0.4771
+     - 0.2611
+     - 10.52
+     - 0.3947
    * - ff_hot_1v08_rbcw
-     - 92.1
-     - 96.82
-     - 1.771
-     - 68.77
-     - 13.84
-     - 0.951
+     - 91.48
+     - 94.94
+     - 1.697
+     - 65.17
+     - 12.2
+     - 2.895
      - 0.3152
      - 0.1482
      - 0.1485
      - 16.71
      - 1
      - 0.2625
-     - 0.5099
-     - 0.4011
-     - 6.076
-     - 0.02285
+     - 0.3861
+     - 0.3512
+     - 2.681
+     - 0.1044
    * - ff_hot_1v08_rwcb
-     - 92.09
-     - 96.8
-     - 2.134
-     - 66.38
-     - 12.49
-     - 1.246
+     - 91.53
+     - 94.98
+     - 2.064
+     - 61.33
+     - 10.93
+     - 0.924
      - 0.3152
      - 0.1445
      - 0.1457
      - 16.39
      - 1
      - 0.3037
-     - 0.4366
-     - 0.287
-     - 12.69
-     - 0.01169
+     - 0.3895
+     - 0.2674
+     - 13.03
+     - 0.1524
    * - ff_hot_1v08_rwcw
-     - 92.09
-     - 96.8
-     - 1.741
-     - 70.95
-     - 14.33
-     - 1.409
+     - 91.53
+     - 94.98
+     - 1.692
+     - 66.78
+     - 12.69
+     - 1.066
      - 0.3152
      - 0.1482
      - 0.1485
      - 16.71
      - 1
      - 0.2625
-     - 0.3682
-     - 0.3873
-     - 4.4
-     - 0.009425
+     - 0.3974
+     - 0.3604
+     - 4.239
+     - 0.04945
    * - ff_hot_1v32_rbcb
-     - 91.85
-     - 96.5
-     - 2.262
-     - 63.07
-     - 11.68
-     - 0.2329
+     - 91.53
+     - 94.8
+     - 2.158
+     - 60.4
+     - 10.38
+     - 3.631
      - 0.1809
      - 0.1194
      - 0.1228
      - 15.07
      - 1
      - 0.4202
-     - 0.467
-     - 0.2665
-     - 14.48
-     - 0.02626
+     - 0.4262
+     - 0.2514
+     - 7.779
+     - 0.2104
    * - ff_hot_1v32_rbcw
-     - 91.85
-     - 96.5
-     - 1.838
-     - 68.46
-     - 13.68
-     - 3.187
+     - 91.53
+     - 94.8
+     - 1.768
+     - 66.09
+     - 12.2
+     - 4.585
      - 0.1809
      - 0.1222
      - 0.1249
      - 15.31
      - 1
      - 0.352
-     - 0.4935
-     - 0.3826
-     - 6.41
-     - 0.02256
+     - 0.2774
+     - 0.3419
+     - 0.8019
+     - 0.1042
    * - ff_hot_1v32_rwcb
-     - 91.83
-     - 96.48
-     - 2.215
-     - 66.11
-     - 12.29
-     - 0.877
+     - 91.58
+     - 94.85
+     - 2.152
+     - 62.3
+     - 10.87
+     - 3.194
      - 0.1809
      - 0.1194
      - 0.1228
      - 15.07
      - 1
      - 0.4202
-     - 0.4236
-     - 0.2727
-     - 13.15
-     - 0.01129
+     - 0.3513
+     - 0.2578
+     - 10.41
+     - 0.05033
    * - ff_hot_1v32_rwcw
-     - 91.83
-     - 96.48
-     - 1.807
-     - 70.71
-     - 14.14
-     - 1.03
+     - 91.58
+     - 94.85
+     - 1.762
+     - 67.61
+     - 12.63
+     - 4.338
      - 0.1809
      - 0.1222
      - 0.1249
      - 15.31
      - 1
      - 0.352
-     - 0.3549
-     - 0.3693
-     - 4.643
-     - 0.009143
+     - 0.3416
+     - 0.3497
+     - 1.778
+     - 0.03518
    * - ff_cold_1v32_rbcb
-     - 109.2
-     - 111.4
-     - 3.425
-     - 66.17
-     - 11.82
-     - 0.6024
+     - 106.8
+     - 108.5
+     - 3.331
+     - 61.46
+     - 10.29
+     - 0.6145
      - 0.1508
      - 0.1075
      - 0.09993
      - 9.472
      - 1
      - 0.6841
-     - 0.2357
-     - 0.2076
-     - 3.588
-     - 0.00886
+     - 0.2397
+     - 0.2002
+     - 1.194
+     - 0.2275
    * - ff_cold_1v32_rbcw
-     - 109.2
-     - 111.4
-     - 2.801
-     - 70.63
-     - 13.64
-     - 0.7421
+     - 106.8
+     - 108.5
+     - 2.729
+     - 66.85
+     - 12.03
+     - 0.7608
      - 0.1508
      - 0.1095
      - 0.1007
      - 9.638
      - 1
      - 0.5954
-     - 0.2188
-     - 0.2706
-     - 0.8829
-     - 0.007183
+     - 0.2507
+     - 0.2616
+     - 0.007308
+     - 0.004527
    * - ff_cold_1v32_rwcw
-     - 109.2
-     - 111.4
-     - 2.775
-     - 72.26
-     - 13.37
-     - 1.096
+     - 107
+     - 108.7
+     - 2.715
+     - 67.79
+     - 11.93
+     - 1.025
      - 0.1508
      - 0.1095
      - 0.1007
      - 9.638
      - 1
      - 0.5954
-     - 0.2221
-     - 0.2727
-     - 0.005834
-     - 0.003318
+     - 0.2512
+     - 0.264
+     - 0.004666
+     - 0.001575
 
 High load range
 ---------------
 
 Every figure below ran with RANGE high.
 
-.. list-table:: make crossings on sources ce19b2e06ed5, 2026-12-25
+.. list-table:: make crossings on sources 095d7171b277, 2026-12-25
    :header-rows: 1
 
    * - Corner
@@ -395,175 +397,175 @@ Every figure below ran with RANGE high.
      - Overshoot (%)
      - Start-up (us)
    * - ss_cold_1v32_rwcw
-     - 109.6
-     - 0.8941
-     - 81.18
-     - 20.12
-     - 0.9341
-     - 0.9555
-     - 0.000229
-     - 2.591
+     - 108.8
+     - 0.8688
+     - 75.21
+     - 19.45
+     - 0.9014
+     - 0.9333
+     - 0.0002103
+     - 2.27
    * - ss_hot_1v08_rbcb
-     - 95.91
-     - 0.7123
-     - 72.24
-     - 22
-     - 1.533
-     - 1.227
-     - 1.844
-     - 2.424
-   * - ss_hot_1v08_rwcb
-     - 95.91
-     - 0.6848
-     - 76.01
-     - 21.92
-     - 1.281
-     - 1.116
-     - 0.00119
-     - 2.983
-   * - ss_hot_1v08_rwcw
-     - 95.91
-     - 0.5581
-     - 78.98
-     - 24.01
-     - 1.507
-     - 1.392
-     - 0.0004246
-     - 3.251
-   * - ss_cold_1v08_rbcb
-     - 107.7
-     - 1.074
-     - 85.33
-     - 16.47
-     - 0.9351
-     - 0.8971
-     - 0.001655
-     - 2.068
-   * - ss_cold_1v08_rbcw
-     - 107.7
-     - 0.8763
-     - 88.02
-     - 17.53
-     - 1.14
-     - 1.109
-     - 0.0009749
-     - 2.35
-   * - ss_cold_1v08_rwcb
-     - 107.7
-     - 1.06
-     - 87.54
-     - 14.93
-     - 0.8347
-     - 0.8938
-     - 0.0003279
-     - 2.661
-   * - ff_hot_1v08_rbcb
-     - 92.13
-     - 0.7389
-     - 70.32
-     - 19.76
-     - 1.553
-     - 1.14
-     - 10.36
-     - 1.976
-   * - ff_hot_1v08_rbcw
-     - 92.13
-     - 0.5992
-     - 74.35
-     - 21.74
-     - 1.712
-     - 1.379
-     - 4.439
-     - 2.144
-   * - ff_hot_1v08_rwcb
-     - 92.12
-     - 0.7119
-     - 74.14
-     - 20.04
-     - 1.096
-     - 1.03
-     - 8.104
-     - 2.536
-   * - ff_hot_1v08_rwcw
-     - 92.12
-     - 0.5806
-     - 77.24
-     - 21.89
-     - 1.051
-     - 1.293
-     - 1.947
-     - 2.757
-   * - ff_hot_1v32_rbcb
-     - 91.81
-     - 0.766
-     - 69.99
-     - 19.2
-     - 1.494
-     - 1.087
-     - 10.41
-     - 1.633
-   * - ff_hot_1v32_rbcw
-     - 91.81
-     - 0.6213
-     - 74.04
-     - 21.11
+     - 95.94
+     - 0.6494
+     - 63.71
+     - 20.55
+     - 1.185
+     - 0.9665
+     - 2.046
      - 1.648
-     - 1.316
-     - 4.469
-     - 1.74
+   * - ss_hot_1v08_rwcb
+     - 95.96
+     - 0.6427
+     - 68.44
+     - 20.51
+     - 0.8425
+     - 1.009
+     - 0.9998
+     - 2.063
+   * - ss_hot_1v08_rwcw
+     - 95.96
+     - 0.5311
+     - 72.53
+     - 22.49
+     - 1.094
+     - 1.286
+     - 0.09232
+     - 2.381
+   * - ss_cold_1v08_rbcb
+     - 106.5
+     - 1.01
+     - 74.98
+     - 16.57
+     - 0.7673
+     - 0.8666
+     - 0.000453
+     - 1.737
+   * - ss_cold_1v08_rbcw
+     - 106.5
+     - 0.8358
+     - 79.38
+     - 17.32
+     - 0.9907
+     - 1.08
+     - 0.0001681
+     - 2.069
+   * - ss_cold_1v08_rwcb
+     - 106.5
+     - 1.012
+     - 77.5
+     - 15.79
+     - 0.7874
+     - 0.8724
+     - 0.0001699
+     - 2.169
+   * - ff_hot_1v08_rbcb
+     - 91.5
+     - 0.6775
+     - 65.16
+     - 18.94
+     - 1.681
+     - 0.9204
+     - 9.539
+     - 1.308
+   * - ff_hot_1v08_rbcw
+     - 91.5
+     - 0.559
+     - 69.67
+     - 20.67
+     - 1.326
+     - 1.195
+     - 3.557
+     - 3.316
+   * - ff_hot_1v08_rwcb
+     - 91.55
+     - 0.6714
+     - 69.02
+     - 18.97
+     - 1.278
+     - 0.9579
+     - 10.01
+     - 1.769
+   * - ff_hot_1v08_rwcw
+     - 91.55
+     - 0.5535
+     - 72.84
+     - 20.68
+     - 1.307
+     - 1.223
+     - 3.468
+     - 2.004
+   * - ff_hot_1v32_rbcb
+     - 91.5
+     - 0.7072
+     - 66.37
+     - 18.57
+     - 1.125
+     - 0.8896
+     - 6.489
+     - 3.917
+   * - ff_hot_1v32_rbcw
+     - 91.5
+     - 0.5823
+     - 70.67
+     - 20.25
+     - 1.121
+     - 1.154
+     - 1.294
+     - 4.97
    * - ff_hot_1v32_rwcb
-     - 91.8
-     - 0.7387
-     - 73.93
-     - 19.48
-     - 1.047
-     - 0.9814
-     - 8.057
-     - 2.158
+     - 91.55
+     - 0.7008
+     - 70
+     - 18.55
+     - 1.136
+     - 0.9253
+     - 7.002
+     - 3.444
    * - ff_hot_1v32_rwcw
-     - 91.8
-     - 0.6025
-     - 77.02
-     - 21.27
-     - 1.001
-     - 1.234
-     - 1.877
-     - 2.325
+     - 91.55
+     - 0.5768
+     - 73.64
+     - 20.21
+     - 0.852
+     - 1.181
+     - 0.991
+     - 5.073
    * - ff_cold_1v32_rbcb
-     - 109.1
-     - 1.147
-     - 75.95
-     - 18.39
-     - 0.6012
-     - 0.725
-     - 0.001615
-     - 1.367
+     - 106.8
+     - 1.094
+     - 71.27
+     - 17.54
+     - 0.6662
+     - 0.708
+     - 0.000747
+     - 1.152
    * - ff_cold_1v32_rbcw
-     - 109.1
-     - 0.9366
-     - 78.66
-     - 20.19
-     - 0.874
-     - 0.9042
-     - 0.001003
-     - 1.559
+     - 106.8
+     - 0.899
+     - 74.76
+     - 19.23
+     - 0.8502
+     - 0.8911
+     - 0.0003121
+     - 1.378
    * - ff_cold_1v32_rwcw
-     - 109.1
-     - 0.9274
-     - 80.46
-     - 19.56
-     - 0.8806
-     - 0.9066
-     - 0.0002592
-     - 2.2
+     - 107
+     - 0.8974
+     - 76.02
+     - 18.93
+     - 0.8661
+     - 0.899
+     - 0.0002245
+     - 1.844
 
-The worst phase margin with 150 pF and RANGE low, 63.1 deg, and the worst
-gain margin, 11.7 dB, are at ff, 125 C, 1.32 V with bcs resistors and
-capacitors, where the Miller loop is slowest against the highest unity-gain
-frequency. The worst unity-gain frequency, 1.67 MHz, is at ss, 125 C,
-1.08 V with wcs passives. The whole screen at ff, 125 C, 1.32 V with bcs
+The worst phase margin with 150 pF and RANGE low, 56.7 deg, and the worst
+gain margin, 10.0 dB, are at ss, -40 C, 1.08 V with bcs resistors and
+capacitors. The worst unity-gain frequency, 1.63 MHz, is at ss, 125 C,
+1.08 V with wcs passives. Every crossing gives one peak of the supply
+current in the rising step. The whole screen at ff, 125 C, 1.32 V with bcs
 passives latched PASS 10 mV below the settled level and not 10 mV above
-(screen = 1, margin 10.03 mV, strobe 4.053 us after TEST, kick 0.41 mV),
+(screen = 1, margin 10.01 mV, strobe 4.053 us after TEST, kick 0.41 mV),
 from `signoff sim -j 1 --out build/crossings/screen
 signoff/crossings/crossings.toml screen --corner ff_hot_1v32_rbcb`, the
 screen step of `make crossings`.

@@ -10,11 +10,14 @@ to the first stage, and a series Ra-Ca network loads the second-stage output
 in place of an inner Miller capacitor. Stage two is an NMOS common-source
 device (MN21) on VSS with a PMOS mirror load, so v1 sits one NMOS Vgs above
 VSS (0.41 V at ff_cold to 0.50 V at ss) and does not follow the
-supply. The output stage is class A. M3 sinks from VOUT, and the PMOS
-feedforward device M30 takes v1 through a coupling capacitor Cc, with its DC
-gate voltage from a bias diode MPR through about 1.1 MOhm (RB). A
-rising-slew helper in the output stage supplies the current of a large
-rising step. The RANGE pin selects the load range: low for 50 to 150 pF,
+supply. The output stage is class AB. M3 sinks from VOUT under v2, and the
+PMOS feedforward device M30 takes v1 through a coupling capacitor Cc, with
+its DC gate voltage from a bias diode MPR through about 1.1 MOhm (RB), so
+both idle near 25 to 30 uA. A sourced load beyond M30's current is carried
+by the pull-up MPU, which a translinear loop drives from v2 so that its
+current rises continuously as M3's falls. A follower of v2 couples fast
+steps onto MPU's gate and onto the slew pull-up MP31, which is degenerated
+by about 730 Ohm and supplies the current of a large rising step. The RANGE pin selects the load range: low for 50 to 150 pF,
 high for 150 to 500 pF, where a second Miller capacitor Cm2 joins Cm and a
 second capacitor Ca2 joins Ca. A production settling screen is built in:
 transmission gates step the input, a StrongARM comparator checks the output
@@ -44,6 +47,8 @@ Block diagram
                                       |                  +-- Cc --+-- G30 -------- [stage3: M30] ---+
                                       |                           RB                                |
                                       |                           MPR diode, fed by MNR from vbn    |
+                                      |                  v2 --> [translinear loop] -- PG -- MPU ----+
+                                      |                  v2 --> [follower] -- CS -- G31 -- MP31 ----+
                                       +-------------------------------------------------------------+
     VOUT, VTH, TEST --> [comp: StrongARM, NOR latch] -- DECISION --> [tidbuf_seq] --> PASS, DONE
     CLK, RST_N, TEST ----------------------------------------> [tidbuf_seq] -- STROBE --> [strobe buffer] --> [comp]
@@ -103,12 +108,12 @@ at power-up. With RANGE high on a 50 pF line the buffer is stable but slower
 than it needs to be.
 
 =====================  =====================  ====================  ===================  =====================
-Setting                Phase margin, worst    Phase margin, ff,     Phase margin, worst  Gain margin, worst
-                       of the four corners    125 C, 1.08 V         of the crossings     of the crossings
+Setting                Phase margin, worst    Phase margin, worst   Phase margin, worst  Gain margin, worst
+                       of the four corners    at ff, 125 C          of the crossings     of the crossings
 =====================  =====================  ====================  ===================  =====================
-RANGE low, 500 pF      42.9 deg (ss_hot)      32.2 deg              31.5 deg (ff, 125    6.7 dB (ff, 125 C,
-                                                                    C, 1.32 V)           1.32 V)
-RANGE high, 50 pF      84.5 deg (ff_cold)     84.2 deg              83.9 deg (ff, 125    17.2 dB (ss, -40 C,
+RANGE low, 500 pF      38.1 deg (ss_hot)      35.6 deg (1.08 V)     30.1 deg (ss, -40    7.1 dB (ff, -40 C,
+                                                                    C, 1.08 V)           1.32 V)
+RANGE high, 50 pF      83.8 deg (ff_cold)     84.0 deg (1.32 V)     83.5 deg (ff, 125    15.8 dB (ss, -40 C,
                                                                     C, 1.32 V)           1.08 V)
 =====================  =====================  ====================  ===================  =====================
 
@@ -116,14 +121,15 @@ The figures come from run [E], which is not part of the sign-off: ``signoff
 sim signoff/tidbuf.toml loop --corner tt,ss_hot,ss_cold,ff_cold --at range=0
 --at cload=500p`` and the same with ``--at range=1 --at cload=50p``, and
 both again on signoff/crossings/crossings.toml at its eighteen crossings, on
-sources ce19b2e06ed5, 2026-12-25 (extracted core, 0.15, 0.25 and 0.35 V).
-At tt the phase margin with RANGE low on 500 pF is 49.8 deg.
+sources 095d7171b277, 2026-12-25 (extracted core, 0.15, 0.25 and 0.35 V).
+At tt the phase margin with RANGE low on 500 pF is 39.5 deg, so a 500 pF
+line must never run with RANGE low.
 
 RANGE may change while the buffer runs, with the output settled. In the low
 range the free plate of Cm2 is held at V1REP, the output of a small replica
-loop in the range cell that sits 1.4 to 3.5 mV below v1, and Ca2 follows
-RAC through a 220 kOhm bar, so VOUT moves by at most 3.78 mV at either edge
-(ss_cold, run [A]). The replica is kicked through its hold by its own bench, and it
+loop in the range cell that sits 0.1 to 11.0 mV above v1, and Ca2 follows
+RAC through a 220 kOhm bar, so VOUT moves by at most 4.06 mV at either edge
+(ss_hot, run [A]). The replica is kicked through its hold by its own bench, and it
 settles within the rows replica_settle and replica_overshoot in both ranges.
 With RANGE high the unity-gain frequency is lower than the specification's
 1.5 MHz, which holds for the low range. The high range's figures, each with
@@ -159,13 +165,43 @@ schematics. A row that is not met yet says pending.
 
 .. include:: datasheet_tables.rst
 
+Supply current
+--------------
+
+The buffer draws 114.4 uA at tt in either range (run [A], the iq bench,
+IREF excluded), against the specification's 240 uA and the project's
+budget of 120 uA. The table splits it by block, from one transient at tt
+with each block on a supply source of its own (``signoff sim
+signoff/tidbuf.toml iq_blocks --corner tt --schematic`` on sources
+095d7171b277, run [G], schematic core). Stage three holds M30 near 26 uA, the
+pull-up MPU near 4 uA, the translinear loop, the follower of v2 and MP31's
+quiescent current.
+
+========================================  ==========
+Block                                     Current
+========================================  ==========
+Bias (vbn, vbp, vbpc and vbnc copies)     9.9 uA
+Stage one (tail and load mirror)          19.3 uA
+Stage two (MN21 and MN24 branches)        41.3 uA
+Stage three                               37.7 uA
+Replica of v1 in the range cell           6.0 uA
+Transmission gates, strobe, comparator    below 0.01 uA
+Total                                     114.3 uA
+========================================  ==========
+
+The figure of merit GBW x CL / P at tt is 2.37 MHz x 150 pF / (114.4 uA x
+1.2 V), about 2,590 MHz pF / mW (run [A]). During the rising 200 mV step the
+supply current rises once and falls back (the row slew_peaks), to at most
+338 uA (ff_cold, 150 pF, run [A]), and to 311 uA into 500 pF with RANGE
+high.
+
 Supply rejection and output impedance
 -------------------------------------
 
 Supply ripple reaches VOUT only through the output stage, because stage two
-is referred to VSS. The gain from VDD to VOUT is at most -14.9 dB
-from 10 Hz to 100 MHz with 150 pF and RANGE low, and at most -15.9 dB
-with 500 pF and RANGE high, with -34.7 dB at 100 kHz (worst of the
+is referred to VSS. The gain from VDD to VOUT is at most -23.8 dB
+from 10 Hz to 100 MHz with 150 pF and RANGE low, and at most -25.0 dB
+with 500 pF and RANGE high, with -35.0 dB at 100 kHz (worst of the
 four corners, run [A]). The rows are in the tables above.
 
 .. figure:: datasheet_psrr.png
@@ -180,11 +216,23 @@ four corners, run [A]). The rows are in the tables above.
 
 A held load is carried as follows. A sinking load is taken by M3. M30's
 gate is coupled through Cc, so below the coupling corner its current stays
-at its quiescent value, 7.5 times the feed of its bias diode MPR (about
-120 uA at tt), and a sourced load is taken from M3's share of it. A
-100 uA sourced load therefore leaves M3 conducting. A larger one turns M3
-off and leaves the rest to the slew helper, so source at most 100 uA from
-the line. The table gives the response to a 100 uA load
+at its quiescent value, 22 times the feed of its bias diode MPR (about
+26 uA at tt). A sourced load beyond that is taken by the pull-up MPU: the
+translinear loop keeps the product of MPU's and M3's currents near a
+constant, so M3 keeps conducting and the loop keeps its gain, with MPU's
+gm carrying the output stage. A held load was run at 200 and 300 uA each way, 150 pF, at the four
+corners (run [F], ``signoff sim signoff/tidbuf.toml loop --corner
+tt,ss_hot,ss_cold,ff_cold --at cload=150p --at iload=200u,300u,-200u,-300u``
+on sources 095d7171b277, extracted core). The buffer sinks 300 uA at every corner
+with at least 86.7 dB of gain and 71 deg of phase margin. It sources 300 uA
+at tt, ss_cold and ff_cold (at least 87.6 dB and 55.6 deg), but at ss_hot
+(1.08 V, 125 C) a sourced 200 uA already leaves the pull-up short of
+current and the gain falls to between 64 and -6 dB. The largest held load
+is therefore 300 uA sunk and between 100 and 200 uA sourced, and the
+operating conditions allow 100 uA each way. The row pm_load holds the phase
+margin with 100 uA at tt and ss_hot.
+
+The table gives the response to a 100 uA load
 step on a 150 pF line at 0.25 V, sourced for 10 us and then sunk for 10 us,
 with 10 ns edges. The move is the largest move from the level before the
 edge, the time is until VOUT stays within 1 mV of its new level, and the
@@ -206,10 +254,14 @@ script for LU.b and the wide-line spaces measures the GDS. ``make test``
 holds both on the built GDS instead (``make check-kit-rules``). The screen
 of the high range, whose early strobe must reject a part with Cm2's switch
 stuck open, is not built yet, so the screen is specified with RANGE low.
-The output stage stays class A in this revision. At 125 C, outside the
-four corners of the sign-off, the rising 200 mV step overshoots by up to
-14.5% into 150 pF (ff, 1.32 V, bcs passives, ``make crossings``), against
-the project's 5%; this miss is pending too.
+At 125 C, outside the four corners of the sign-off, the rising 200 mV step
+overshoots by up to 13.0% into 150 pF and 10.0% into 500 pF with RANGE high
+(ff, bcs capacitors, ``make crossings``), against the project's 5%, and the
+phase margin with a held 100 uA sourced load falls to 35.5 deg at ff,
+1.32 V. Both misses are pending. The schematic offset of run [B] is spoiled
+by one of its 30 mismatch samples, whose operating point diverged (vbn at
+about 1e13 V, VOUT at 0 V); the other 29 lie within 1.9 mV, and the
+extracted run [A] gives 1.85 mV at 3 sigma.
 
 Curves
 ------
@@ -234,7 +286,7 @@ Curves
 
 .. figure:: tidbuf_core_layout.png
 
-   The drawn core, 211.3 x 230.6 um (layout/tidbuf_core.py).
+   The drawn core, 211.3 x 225.8 um (layout/tidbuf_core.py).
 
 Model
 -----
@@ -245,16 +297,15 @@ The model (rtl/tidbuf_model.sv) steps the open-loop transfer
 
 every 0.5 ns in unity-gain feedback. The rising and falling slew limits clamp
 the rate of the dominant integrator, so a large step slews and then settles
-without wind-up. The fitted zero lies 27 to 48 MHz away, far above
-crossover, and its half-plane changes between corners (right half plane at
-tt, ss_cold and ff_cold, left at ss_hot), so it carries little weight. The
+without wind-up. The fitted zero lies 25 to 48 MHz away, far above
+crossover, in the right half plane at every corner, so it carries little
+weight. The
 parameters of each corner are in rtl/tidbuf_model_corners.sv, typed out by
 tools/model_table.py from the model bench. Select a corner with the CORNER
 parameter (tt, ss_hot, ss_cold or ff_cold).
 
 The model describes the low range with 150 pF. It has no load or RANGE
 input, and it carries no state for the first stage's large-signal
-recovery, so its 1% settling differs from the transistors' (0.18 to
-0.40 us against 0.18 to 0.53 us, and 25% short on the rising edge at
-ss_hot, run [A]). Use it for the chip's functional
+recovery, so its 1% settling differs from the transistors' (0.16 to
+0.33 us against 0.20 to 0.37 us over the four corners, run [A]). Use it for the chip's functional
 and timing simulations, not to judge settling margin or the high range.

@@ -5,10 +5,10 @@ From run [D], 150 pF, RANGE low, 0.25 V.
 =============================  =============  ====================  =================  ========================
 Edge                           move (mV), tt  within 1 mV (us), tt  move (mV), ss_hot  within 1 mV (us), ss_hot
 =============================  =============  ====================  =================  ========================
-100 uA sourced                 9.16           0.232                 14.51              0.384                   
-Sourced load released          11.66          0.088                 20.04              0.321                   
-100 uA sunk                    7.36           0.072                 11.31              0.225                   
-Sunk load released             6.86           0.063                 10.44              0.251                   
-Shift of VOUT, 100 uA sourced  0.009                                0.017                                      
-Shift of VOUT, 100 uA sunk     0.002                                0.003                                      
+100 uA sourced                 12.64          0.101                 19.57              0.156                   
+Sourced load released          13.91          0.213                 22.47              0.350                   
+100 uA sunk                    9.69           0.095                 14.14              0.142                   
+Sunk load released             7.79           0.072                 11.25              0.128                   
+Shift of VOUT, 100 uA sourced  0.023                                0.049                                      
+Shift of VOUT, 100 uA sunk     0.002                                0.004                                      
 =============================  =============  ====================  =================  ========================

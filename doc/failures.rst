@@ -436,3 +436,26 @@ Open-loop gain with a faster stage two
    up to 2 dB, but v1 fell to 0.24 V at ff, 125 C, the fold cascode left
    saturation and the DC gain there fell to 72 to 82 dB against 85 dB.
    MN21 keeps its 8 x 4 um, and Ra was raised three times instead.
+
+Range glitch from the scaled replica
+   With the replica scaled to a tenth of stage two, MRZ kept its 4 x 0.25 um
+   at about 1.2 uA, far below M3's current density, so VZ sat 0.25 V below
+   v2 at ff_cold. MR23 and MR24 then ran at other drain voltages than MP23
+   and MN24, V1REP sat 8 mV below v1, and a rise of RANGE moved VOUT by
+   7.3 mV (schematic, against 5 mV). MRZ is now 0.5 x 0.13 um, at M3's
+   density, and the glitch is at most 3.9 mV on the schematic.
+
+Rising overshoot at the fast and hot crossings, class AB
+   With the class-AB stage, ``make crossings`` still finds the rising
+   200 mV step overshooting at 125 C with ff transistors and bcs
+   capacitors: 13.0% into 150 pF at 1.08 V with wcs resistors, 10.5% with
+   bcs resistors, and 10.0% into 500 pF with RANGE high (extracted core),
+   against 14.5% and 10.4% with the class-A stage. There the VSG of every
+   PMOS is lowest, v2 idles near 0.35 V and swings least, and both pull-ups
+   give the least current for a given step of v2. The attempts on the
+   schematic (ff, 125 C, bcs passives) were: MPU and CF scaled from 24 to
+   240 um and 10 to 32 um, which brought 24% down to 3.1 to 5.7% but rang
+   with four supply peaks at ff_cold; MP31 with 500, 700 and 1000 Ohm of
+   fixed degeneration (7.7 to 16.8%, two peaks into 50 pF at -40 C at
+   500 and 700 Ohm); and RS31 in rhigh, which is higher at cold, as built
+   (5.8 to 9.0% on the schematic). The miss stays on the pending list.
