@@ -90,7 +90,7 @@ says otherwise.
      - minor
      - Three real poles cannot fit the inner loop's complex pair.
      - The model takes a complex pole pair.
-     - model_ugf at every corner (worst 1.99%, at ss_hot).
+     - model_ugf at every corner (worst 0.96%, at ss_hot).
    * - S1
      - serious
      - The count starts at the first CLK edge that samples TEST high. If the
@@ -149,9 +149,9 @@ first table for the runs, and the crossing runs document).
      - The pair's NWell is on VDD, so the body effect lifts its source above
        the fold nodes. The stage-two mirror MN22/MN23 was widened to 16 x 2
        um, because in triode at ff and 125 C it shunted Ra and cut the phase
-       margin (stage two has since moved to VSS, see K3). Now 91.8 dB,
-       2.13 MHz and 66.1 deg at the fast and hot rows, and 63.1 deg and
-       11.7 dB worst at the crossings (extracted).
+       margin (stage two has since moved to VSS, see K3). Now 91.5 dB,
+       2.06 MHz and 61.3 deg at the fast and hot rows, and 56.7 deg and
+       10.0 dB worst at the crossings (extracted).
      - Project rows gain_fast_hot, ugf_fast_hot and pm_fast_hot (ff, 125 C,
        1.08 and 1.32 V), gain_levels at 0.15 and 0.35 V at every corner, and
        make crossings.
@@ -194,7 +194,7 @@ first table for the runs, and the crossing runs document).
        kick figure differed between documents, and the noise figure left out
        IREF's noise without saying so.
      - comp_offset_high at 0.35 V (2.59 mV, 3 sigma of 30), the row
-       gain_margin of at least 8 dB (11.6 dB worst), one kick figure
+       gain_margin of at least 8 dB (10.2 dB worst), one kick figure
        (0.68 mV, the worst of comp_kick and screen_kick), and the README
        states that the noise row leaves out IREF.
      - comp_offset_high and gain_margin in CI.
@@ -266,7 +266,7 @@ by hand and with one small loop script.
        be common-centroid.
      - Two rows of 12 fingers, BAABBAABBA and ABBAABBAAB, ten units per
        device with a dummy at each end.
-     - lvs of tidbuf_core, and offset on the extracted core (1.83 mV).
+     - lvs of tidbuf_core, and offset on the extracted core (1.85 mV).
    * - P8
      - minor
      - Benches share no results, so the model bench must run the transistor
@@ -305,13 +305,13 @@ unless a row says otherwise.
        the load mirror scaled to keep their densities. With the fold no
        longer overloading, the first stage slewed at its full rate and the
        overshoot rose to 20 to 25%, because M30 then needs about 200 uA and
-       v1 must swing back through Cm. A rising-slew helper in stage three
-       and the output stage's current supply it (M30 then at 7.5 times
-       MP21, now at 7.5 times its bias diode MPR, see K3). The noise at
-       ss_hot is 20.2 uVrms, and the gain at 0.15 and 0.35 V is at least
-       95.9 dB at every corner, so the fold keeps its headroom.
+       v1 must swing back through Cm. The class-AB stage's pull-ups now
+       supply it (MPU from the translinear loop and the slew pull-up MP31,
+       see D9). The noise at ss_hot is 20.2 uVrms, and the gain at 0.15 and
+       0.35 V is at least 95.9 dB at every corner, so the fold keeps its
+       headroom.
      - overshoot_rise and overshoot_fall at every corner with 150 and
-       50 pF (worst 3.53%, ss_hot, 150 pF, rising, and 0.03% falling),
+       50 pF (worst 1.16%, ff_cold, 150 pF, rising, and 0.18% falling),
        overshoot_high at 500 pF, noise, gain_levels.
    * - D4
      - serious
@@ -366,7 +366,7 @@ unless a row says otherwise.
        a RANGE that settles after the supply rings the line at power-up.
      - The datasheet states that RANGE must be valid when the supply comes
        up. Start-up with RANGE high into 500 pF is a row.
-     - startup_high at every corner (worst 2.98 us, ss_cold).
+     - startup_high at every corner (worst 2.54 us, ss_cold).
 
 Review of the design with its high load range
 ---------------------------------------------
@@ -419,7 +419,7 @@ unless a row names another run.
        low range. The rows replica_settle (within 2% of the move in at most
        1 us) and replica_overshoot (at most 15%) hold it in both ranges.
      - replica_settle and replica_overshoot at every corner, both ranges
-       (worst 0.085 us, ss_hot, RANGE low, and 9.5%, ff_cold, RANGE high).
+       (worst 0.66 us and 0.12%, both at ss_hot with RANGE low).
    * - D10
      - serious
      - The buffer amplified supply ripple from about 3 to 20 MHz. The

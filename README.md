@@ -364,48 +364,46 @@ runs `make test`.
 ## CI time
 
 Measured on this 8-core machine on 2026-12-25, on sources 095d7171b277.
-`signoff run signoff/tidbuf.toml -j 5` ran while `signoff sim` on three
-more cores made run [B] for its first 4 minutes, and `signoff run
-signoff/tidbuf_core.toml -j 3` while that run went on. The flow's time is
-from `make flow` into an empty build/flow, and the build's from `make
-netlists layout cosim` in a fresh clone. Each bench's time is from one
-`signoff sim -j 1 CONFIG BENCH --corner tt` alone on the machine, which
-adds about 1 s of its own, with the runs that its rows ask for at tt; a
-bench with mismatch samples ran with `--samples 2`, where CI runs 30 (the
-offset bench with 30 took 71 s, and comp_offset with 30 was stopped after
-226 s). kit_rules exits with an error under `signoff sim` because its
-figures are pending (see Results).
+`signoff run signoff/tidbuf.toml -j 5` ran while `make crossings` used three
+more cores. The flow's time is from `make flow` into an empty build/flow,
+and the build's from `make netlists layout cosim` in a fresh clone. Each
+bench's time is from one `signoff sim -j 1 CONFIG BENCH --corner tt`, three
+at a time on the otherwise idle machine, which adds about 1 s of its own,
+with the runs that its rows ask for at tt; a bench with mismatch samples ran
+with `--samples 2`, where CI runs 30. kit_rules exits with an error under
+`signoff sim` because its figures are pending (see Results). `make test`
+ran while three bench timings went on.
 
 | Step | Wall time |
 |---|---|
 | `make netlists layout cosim` (netlists, the drawn core and the co-simulation build) | 3 s |
-| `make flow` from an empty build/flow, part of `make all` | 2 min 12 s |
-| `signoff run signoff/tidbuf.toml`, its 64 rows | 13 min 14 s |
-| the same run's eight planted faults | 7 min 43 s |
-| `signoff run signoff/tidbuf_core.toml`, with DRC, LVS, extraction and its fault | 24 s |
-| `make test` | 1 min 5 s |
+| `make flow` from an empty build/flow, part of `make all` | 2 min 20 s |
+| `signoff run signoff/tidbuf.toml`, its 68 rows | 14 min 26 s |
+| the same run's nine planted faults | 8 min 33 s |
+| `signoff run signoff/tidbuf_core.toml`, with DRC, LVS, extraction and its fault | 25 s |
+| `make test` | 1 min 9 s |
 
 | Bench, at tt | Runs | Wall time |
 |---|---|---|
-| loop (.ac, extracted core) | 27: the 150 pF, 50 pF, high-range and fast-and-hot rows at three levels | 131.0 s |
-| noise (.noise) | two: each range | 9.2 s |
-| offset (.op) | two mismatch samples (`--samples 2`), the fewest that signoff takes | 6.7 s |
-| iq (20 us transient) | two: each range | 16.3 s |
-| startup (30 us transient) | two: each range | 38.2 s |
-| settle (18 us transient) | four load settings: the rows' default, 150, 50 and 500 pF | 123.7 s |
-| range (RANGE steps after a supply ramp) | one | 26.6 s |
-| psrr (.ac on the supply) | two: each range | 11.1 s |
-| zout (.ac into VOUT) | one | 5.2 s |
-| loadstep (45 us transient) | one | 64.0 s |
-| replica (30 us transient with a kick) | two: each range | 88.2 s |
-| screen (21 us transient with d_cosim) | one | 106.9 s |
-| comp_offset (eleven strobes of a trip search) | two mismatch samples at each of two levels (`--samples 2`) | 87.3 s |
-| comp_resolve (four strobes and a TEST pulse) | two input levels | 70.6 s |
-| tgate_ron | one | 1.3 s |
-| strobe_edge | one | 11.0 s |
-| model (.ac and 18 us transient, fit, two Icarus runs) | one | 37.3 s |
-| seq_reset (Icarus) | one | 0.6 s |
-| seq_bench (Icarus, sequencer and model) | one | 1.7 s |
-| seq_flow (OpenSTA on the routed sequencer) | one | 1.1 s |
-| core_loop (.ac, extracted core) | two loads | 8.9 s |
+| loop (.ac, extracted core) | 29: the 150 pF, 50 pF, high-range and fast-and-hot rows at three levels, and two held loads | 146.4 s |
+| noise (.noise) | two: each range | 10.6 s |
+| offset (.op) | two mismatch samples (`--samples 2`), the fewest that signoff takes | 8.9 s |
+| iq (20 us transient) | two: each range | 38.5 s |
+| startup (30 us transient) | two: each range | 44.6 s |
+| settle (18 us transient) | four load settings: the rows' default, 150, 50 and 500 pF | 155.1 s |
+| range (RANGE steps after a supply ramp) | one | 32.7 s |
+| psrr (.ac on the supply) | two: each range | 13.1 s |
+| zout (.ac into VOUT) | one | 7.9 s |
+| loadstep (45 us transient) | one | 76.8 s |
+| replica (30 us transient with a kick) | two: each range | 113.3 s |
+| screen (21 us transient with d_cosim) | one | 150.3 s |
+| comp_offset (eleven strobes of a trip search) | two mismatch samples at each of two levels (`--samples 2`) | 94.8 s |
+| comp_resolve (four strobes and a TEST pulse) | two input levels | 76.8 s |
+| tgate_ron | one | 1.2 s |
+| strobe_edge | one | 12.3 s |
+| model (.ac and 18 us transient, fit, two Icarus runs) | one | 41.9 s |
+| seq_reset (Icarus) | one | 0.8 s |
+| seq_bench (Icarus, sequencer and model) | one | 1.8 s |
+| seq_flow (OpenSTA on the routed sequencer) | one | 1.2 s |
+| core_loop (.ac, extracted core) | two loads | 10.1 s |
 | kit_rules (GDS) | one | 3.9 s |
