@@ -13,7 +13,7 @@ VSS (0.41 V at ff_cold to 0.50 V at ss) and does not follow the
 supply. The output stage is class AB. M3 sinks from VOUT under v2, and the
 PMOS feedforward device M30 takes v1 through a coupling capacitor Cc, with
 its DC gate voltage from a bias diode MPR through about 1.1 MOhm (RB), so
-both idle near 25 to 30 uA. A sourced load beyond M30's current is carried
+M30 idles near 21 uA and M3 near 30 uA at tt. A sourced load beyond M30's current is carried
 by the pull-up MPU, which a translinear loop drives from v2 so that its
 current rises continuously as M3's falls. A follower of v2 couples fast
 steps onto MPU's gate and onto the slew pull-up MP31, which is degenerated
@@ -173,9 +173,10 @@ IREF excluded), against the specification's 240 uA and the project's
 budget of 120 uA. The table splits it by block, from one transient at tt
 with each block on a supply source of its own (``signoff sim
 signoff/tidbuf.toml iq_blocks --corner tt --schematic`` on sources
-095d7171b277, run [G], schematic core). Stage three holds M30 near 26 uA, the
-pull-up MPU near 4 uA, the translinear loop, the follower of v2 and MP31's
-quiescent current.
+095d7171b277, run [G], schematic core). Of stage three's current, M30
+takes about 21 uA, the slew pull-up MP31 5.5 uA, MPU 3.8 uA, the follower of
+v2 3.1 uA, the translinear loop 3.1 uA and the bias diodes 1 uA (an operating
+point of the schematic at tt, run by hand on a copy of the iq deck).
 
 ========================================  ==========
 Block                                     Current
@@ -217,7 +218,7 @@ four corners, run [A]). The rows are in the tables above.
 A held load is carried as follows. A sinking load is taken by M3. M30's
 gate is coupled through Cc, so below the coupling corner its current stays
 at its quiescent value, 22 times the feed of its bias diode MPR (about
-26 uA at tt). A sourced load beyond that is taken by the pull-up MPU: the
+21 uA at tt). A sourced load beyond that is taken by the pull-up MPU: the
 translinear loop keeps the product of MPU's and M3's currents near a
 constant, so M3 keeps conducting and the loop keeps its gain, with MPU's
 gm carrying the output stage. A held load was run at 200 and 300 uA each way, 150 pF, at the four

@@ -464,7 +464,7 @@ unless a row names another run.
      - minor
      - The output stage took 105 of the 186 uA (FOM 1,620 MHz pF / mW at
        tt), and the replica's 16 uA was spent for nothing with RANGE high.
-     - M3 and M30 idle near 30 and 25 uA, the replica takes 6 uA and the
+     - M3 and M30 idle near 30 and 21 uA, the replica takes 6 uA and the
        bias copies 10 uA, so the buffer draws 114.4 uA at tt in both
        ranges (FOM 2,590 MHz pF / mW). The replica stays powered in both
        ranges (K7).

@@ -15,7 +15,7 @@ follow the supply, which keeps supply ripple off the output. Stage three is
 class AB. M3 sinks from VOUT under v2, and the PMOS feedforward device M30
 takes v1 through a coupling capacitor Cc (about 4 pF). M30's DC gate voltage
 comes from a diode-connected copy of one of its 22 fingers (MPR) through
-about 1.1 MOhm of rhigh, so its quiescent current (about 25 uA) is set by
+about 1.1 MOhm of rhigh, so its quiescent current (about 21 uA at tt) is set by
 ratio to MPR's feed from vbn. A sourced load beyond that is carried by the
 pull-up MPU, which a translinear loop drives from v2: the product of MPU's
 and M3's currents stays near a constant, so MPU's current rises continuously
