@@ -47,6 +47,21 @@ module tidbuf_seq_tb;
         .done     (done)
     );
 
+    // Second sequencer that powers up with TEST low and never sees a clock
+    logic powerup_rst_n = 1'bx;
+    logic powerup_test = 1'b0;
+    logic powerup_strobe, powerup_pass, powerup_done;
+
+    tidbuf_seq powerup (
+        .clk      (1'b0),
+        .rst_n    (powerup_rst_n),
+        .test     (powerup_test),
+        .decision (1'b0),
+        .strobe   (powerup_strobe),
+        .pass     (powerup_pass),
+        .done     (powerup_done)
+    );
+
     // Run the tester clock
     always begin
         #(HALF_PERIOD);
@@ -122,6 +137,18 @@ module tidbuf_seq_tb;
               pass_at_done === expect_pass && pass === expect_pass && !pass_moved);
     endtask
 
+    // Check the second sequencer and count its unknown outputs
+    task automatic check_powerup(input string what);
+        logic [2:0] outputs;
+        outputs = {powerup_strobe, powerup_pass, powerup_done};
+        foreach (outputs[i])
+            if (outputs[i] === 1'bx)
+                unknown_outputs++;
+        check($sformatf("power-up, %s: strobe, PASS and DONE are 0 (%b %b %b)", what,
+                        powerup_strobe, powerup_pass, powerup_done),
+              powerup_strobe === 1'b0 && powerup_pass === 1'b0 && powerup_done === 1'b0);
+    endtask
+
     // Run the clock with TEST low so that the next screen is armed
     task automatic arm_screen();
         start_clock();
@@ -131,6 +158,16 @@ module tidbuf_seq_tb;
     initial begin
         $timeformat(-9, 0, " ns", 0);
         $display("Sequencer testbench");
+
+        // Pulse RST_N on the second sequencer, whose TEST has been low since time zero
+        $display("power-up with TEST low, reset without a clock");
+        #1ns;
+        powerup_rst_n = 1'b0;
+        #20ns;
+        check_powerup("RST_N low");
+        powerup_rst_n = 1'b1;
+        #100ns;
+        check_powerup("RST_N released");
 
         // No logic on CLK can tell a register that powered up armed from an armed one, so this case
         // stays a known miss. The tester must pulse RST_N after power-up to close it.
