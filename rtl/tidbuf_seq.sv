@@ -25,7 +25,9 @@ module tidbuf_seq (
     logic       qualified;
 
     // Combine the clears
-    assign clear_n = rst_n & test;
+    // always_comb runs once at time zero, after the flip-flops wait, so a clear
+    // held since power-up (TEST low, RST_N unknown) still reaches them in simulation.
+    always_comb clear_n = rst_n & test;
 
     // Release the clear through two flip-flops
     always_ff @(posedge clk or negedge clear_n) begin
