@@ -34,7 +34,7 @@ Results
 
 The tables hold the worst figure of each row at each corner. They were
 typed out by tools/crossings_table.py from the values of `make crossings`
-on sources 095d7171b277, 2026-12-25, where the core ran as its extraction
+on sources 98a2afcf3624, 2026-12-25, where the core ran as its extraction
 (every run printed core_extracted = 1) and the bias, gates, strobe buffer
 and comparator as schematics. The signoff sim of the blocks ended with
 rows missed, and `make crossings` then ran its screen and table steps and
@@ -52,7 +52,7 @@ at worst), while the gain row of 85 dB holds. The two misses stand on the
 pending list as crossings_overshoot and crossings_pm_load, and the design
 failures document records the attempts made on the overshoot.
 
-.. list-table:: make crossings on sources 095d7171b277, 2026-12-25
+.. list-table:: make crossings on sources 98a2afcf3624, 2026-12-25
    :header-rows: 1
 
    * - Corner
@@ -384,7 +384,7 @@ High load range
 
 Every figure below ran with RANGE high.
 
-.. list-table:: make crossings on sources 095d7171b277, 2026-12-25
+.. list-table:: make crossings on sources 98a2afcf3624, 2026-12-25
    :header-rows: 1
 
    * - Corner

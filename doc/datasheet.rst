@@ -121,7 +121,7 @@ The figures come from run [E], which is not part of the sign-off: ``signoff
 sim signoff/tidbuf.toml loop --corner tt,ss_hot,ss_cold,ff_cold --at range=0
 --at cload=500p`` and the same with ``--at range=1 --at cload=50p``, and
 both again on signoff/crossings/crossings.toml at its eighteen crossings, on
-sources 095d7171b277, 2026-12-25 (extracted core, 0.15, 0.25 and 0.35 V).
+sources 98a2afcf3624, 2026-12-25 (extracted core, 0.15, 0.25 and 0.35 V).
 At tt the phase margin with RANGE low on 500 pF is 39.5 deg, so a 500 pF
 line must never run with RANGE low.
 
@@ -173,7 +173,7 @@ IREF excluded), against the specification's 240 uA and the project's
 budget of 120 uA. The table splits it by block, from one transient at tt
 with each block on a supply source of its own (``signoff sim
 signoff/tidbuf.toml iq_blocks --corner tt --schematic`` on sources
-095d7171b277, run [G], schematic core). Of stage three's current, M30
+98a2afcf3624, run [G], schematic core). Of stage three's current, M30
 takes about 21 uA, the slew pull-up MP31 5.5 uA, MPU 3.8 uA, the follower of
 v2 3.1 uA, the translinear loop 3.1 uA and the bias diodes 1 uA (an operating
 point of the schematic at tt, run by hand on a copy of the iq deck).
@@ -224,7 +224,7 @@ constant, so M3 keeps conducting and the loop keeps its gain, with MPU's
 gm carrying the output stage. A held load was run at 200 and 300 uA each way, 150 pF, at the four
 corners (run [F], ``signoff sim signoff/tidbuf.toml loop --corner
 tt,ss_hot,ss_cold,ff_cold --at cload=150p --at iload=200u,300u,-200u,-300u``
-on sources 095d7171b277, extracted core). The buffer sinks 300 uA at every corner
+on sources 98a2afcf3624, extracted core). The buffer sinks 300 uA at every corner
 with at least 86.7 dB of gain and 71 deg of phase margin. It sources 300 uA
 at tt, ss_cold and ff_cold (at least 87.6 dB and 55.6 deg), but at ss_hot
 (1.08 V, 125 C) a sourced 200 uA already leaves the pull-up short of

@@ -6,10 +6,10 @@ Runs
 =====  =============================================================================================================================================
 Label  Run                                                                                                                                          
 =====  =============================================================================================================================================
-[A]    signoff run signoff/tidbuf.toml on sources 095d7171b277, 2026-12-25                                                                          
-[B]    signoff sim signoff/tidbuf.toml loop noise settle startup offset iq range psrr replica screen --schematic on sources 095d7171b277, 2026-12-25
-[C]    signoff run signoff/tidbuf_core.toml on sources 095d7171b277, 2026-12-25                                                                     
-[D]    signoff sim signoff/tidbuf.toml psrr zout loadstep --corner tt,ss_hot,ss_cold,ff_cold on sources 095d7171b277, 2026-12-25                    
+[A]    signoff run signoff/tidbuf.toml on sources 98a2afcf3624, 2026-12-25                                                                          
+[B]    signoff sim signoff/tidbuf.toml loop noise settle startup offset iq range psrr replica screen --schematic on sources 98a2afcf3624, 2026-12-25
+[C]    signoff run signoff/tidbuf_core.toml on sources 98a2afcf3624, 2026-12-25                                                                     
+[D]    signoff sim signoff/tidbuf.toml psrr zout loadstep --corner tt,ss_hot,ss_cold,ff_cold on sources 98a2afcf3624, 2026-12-25                    
 =====  =============================================================================================================================================
 
 Amplifier
@@ -106,10 +106,10 @@ Screen testbench, checks made                at least 10    64.0 (tt) [A]
 Sequencer testbench, failures                at most 0      0 (tt) [A]    
 Unknown outputs after reset                  at most 0      0 (tt) [A]    
 Detailed-route violations                    at most 0      0 (tt) [A]    
-Setup slack, slow corner                     at least 0 ns  18.7 (tt) [A] 
-Hold slack, slow corner                      at least 0 ns  0.885 (tt) [A]
-Setup slack, fast corner                     at least 0 ns  19.2 (tt) [A] 
-Hold slack, fast corner                      at least 0 ns  0.200 (tt) [A]
+Setup slack, slow corner                     at least 0 ns  18.1 (tt) [A] 
+Hold slack, slow corner                      at least 0 ns  1.16 (tt) [A] 
+Setup slack, fast corner                     at least 0 ns  18.9 (tt) [A] 
+Hold slack, fast corner                      at least 0 ns  0.194 (tt) [A]
 Derate applied                               at least 5 %   5.00 (tt) [A] 
 ===========================================  =============  ==============
 

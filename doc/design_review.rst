@@ -9,7 +9,7 @@ specification added cases S1 and S2. Each case below was then run on the
 circuit where its part exists, and the table says which bench or row covers
 it now. The failing cases describe the circuit of their time. The figures
 of the fixes and of the covering runs come from run [A] of the datasheet,
-`signoff run signoff/tidbuf.toml` on sources 095d7171b277, 2026-12-25 (core
+`signoff run signoff/tidbuf.toml` on sources 98a2afcf3624, 2026-12-25 (core
 extracted), and from `make crossings` on the same sources, unless a row
 says otherwise.
 
@@ -251,7 +251,7 @@ by hand and with one small loop script.
      - The tester procedure starts with RST_N low after power-up (README).
        The sequencer testbench keeps the unreset case as a known miss,
        counted apart from its failures.
-     - make test-seq (100 passed, 1 known miss), seq_testbench and
+     - make test-seq (102 passed, 1 known miss), seq_testbench and
        seq_bench (64 checks, 1 known miss).
    * - P6
      - minor
@@ -470,6 +470,12 @@ unless a row names another run.
        ranges (K7).
      - supply_budget and supply_budget_high at tt (114.4 uA against
        120 uA). The stretch rows at 100 uA are missed.
+   * - D13
+     - minor
+     - With TEST low since power-up, RST_N pulsed without a clock left
+       STROBE, PASS and DONE unknown in the sequencer's RTL.
+     - The clears are combined in always_comb, which runs at time zero.
+     - seq_reset, power-up case (0 unknown outputs).
 
 Review of the plan for the output stage and supply rejection
 ------------------------------------------------------------

@@ -459,3 +459,15 @@ Rising overshoot at the fast and hot crossings, class AB
    fixed degeneration (7.7 to 16.8%, two peaks into 50 pF at -40 C at
    500 and 700 Ohm); and RS31 in rhigh, which is higher at cold, as built
    (5.8 to 9.0% on the schematic). The miss stays on the pending list.
+
+Sequencer outputs unknown after a reset at power-up
+   With TEST low from time zero, the combined clear of RST_N and TEST was 0
+   from the start and never fell, so the release flip-flops saw no event.
+   After RST_N was pulsed without a clock, STROBE, PASS and DONE stayed
+   unknown in Icarus, although the gates clear on the level. The testbench
+   had lowered TEST at time zero, which gave the clear its edge. The clear
+   is now formed in always_comb, which runs once at time zero after the
+   flip-flops wait, and the testbench powers up a second sequencer with
+   TEST low. Giving RST_N and TEST each their own edge in the release
+   clear also cleared the outputs, but the flow's slang frontend takes only
+   one asynchronous clear on a flip-flop.

@@ -68,9 +68,9 @@ This table is a summary. doc/datasheet.rst lists every row with its model,
 schematic and extracted figures, each naming its run, and its curves.
 
 The figures come from `signoff run signoff/tidbuf.toml` on sources
-095d7171b277, 2026-12-25 (run [A] of the datasheet), whose 68 rows and 9
+98a2afcf3624, 2026-12-25 (run [A] of the datasheet), whose 68 rows and 9
 planted faults all passed, ending SIGNOFF PASS, and from `signoff run
-signoff/tidbuf_core.toml` on sources 095d7171b277, 2026-12-25 (run [C]),
+signoff/tidbuf_core.toml` on sources 98a2afcf3624, 2026-12-25 (run [C]),
 which ended SIGNOFF OPEN with only its two pending rows open. The sources
 stamp is the digest of cells/, spice/, layout/, benches/, rtl/ and signoff/
 that `python3 tools/source_digest.py` prints, and `make test` fails when it
@@ -129,8 +129,8 @@ where the row asks for them.
 | Screen testbench around the model, failures (64 checks) | 0 | 0 | Icarus | RTL and model |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0 | Icarus | RTL |
 | Sequencer detailed-route violations | 0 | 0 | OpenROAD flow | routed |
-| Sequencer setup slack, 5% derate | at least 0 ns | 18.71 ns | slow corner | routed, RCX |
-| Sequencer hold slack, 5% derate | at least 0 ns | 0.200 ns | fast corner | routed, RCX |
+| Sequencer setup slack, 5% derate | at least 0 ns | 18.09 ns | slow corner | routed, RCX |
+| Sequencer hold slack, 5% derate | at least 0 ns | 0.194 ns | fast corner | routed, RCX |
 | Drawn core DRC errors, LVS | 0, match | 0, match | kit decks | layout |
 | Farthest N+ point from a substrate tie (LU.b) | at most 20 um | 12.95 um | core GDS | layout |
 | Places under the wide-line space | 0 | 0 | core GDS | layout |
@@ -155,8 +155,8 @@ peaks into 50 pF at ss_cold) and the translinear loop's reference sink at
 four times its width (147.2 uA at tt against the budget of 120 uA). Run [C] caught the input labels
 swapped on the drawn core by LVS.
 
-The hold slack of the sequencer at the slow corner is 0.885 ns and the setup
-slack at the fast corner 19.21 ns. The model settles about as fast as the
+The hold slack of the sequencer at the slow corner is 1.165 ns and the setup
+slack at the fast corner 18.94 ns. The model settles about as fast as the
 transistors at ss_hot (0.326 against 0.329 us) but carries no state for the
 first stage's large-signal recovery, so judge settling margin on the
 transistors.
@@ -363,7 +363,7 @@ runs `make test`.
 
 ## CI time
 
-Measured on this 8-core machine on 2026-12-25, on sources 095d7171b277.
+Measured on this 8-core machine on 2026-12-25, on sources 98a2afcf3624.
 `signoff run signoff/tidbuf.toml -j 5` ran while `make crossings` used three
 more cores. The flow's time is from `make flow` into an empty build/flow,
 and the build's from `make netlists layout cosim` in a fresh clone. Each
@@ -372,38 +372,38 @@ at a time on the otherwise idle machine, which adds about 1 s of its own,
 with the runs that its rows ask for at tt; a bench with mismatch samples ran
 with `--samples 2`, where CI runs 30. kit_rules exits with an error under
 `signoff sim` because its figures are pending (see Results). `make test`
-ran while three bench timings went on.
+ran alone on the idle machine.
 
 | Step | Wall time |
 |---|---|
 | `make netlists layout cosim` (netlists, the drawn core and the co-simulation build) | 3 s |
-| `make flow` from an empty build/flow, part of `make all` | 2 min 20 s |
-| `signoff run signoff/tidbuf.toml`, its 68 rows | 14 min 26 s |
-| the same run's nine planted faults | 8 min 33 s |
-| `signoff run signoff/tidbuf_core.toml`, with DRC, LVS, extraction and its fault | 25 s |
-| `make test` | 1 min 9 s |
+| `make flow` from an empty build/flow, part of `make all` | 1 min 7 s |
+| `signoff run signoff/tidbuf.toml`, its 68 rows | 17 min 52 s |
+| the same run's nine planted faults | 11 min 6 s |
+| `signoff run signoff/tidbuf_core.toml`, with DRC, LVS, extraction and its fault | 27 s |
+| `make test` | 51 s |
 
 | Bench, at tt | Runs | Wall time |
 |---|---|---|
-| loop (.ac, extracted core) | 29: the 150 pF, 50 pF, high-range and fast-and-hot rows at three levels, and two held loads | 146.4 s |
-| noise (.noise) | two: each range | 10.6 s |
-| offset (.op) | two mismatch samples (`--samples 2`), the fewest that signoff takes | 8.9 s |
-| iq (20 us transient) | two: each range | 38.5 s |
-| startup (30 us transient) | two: each range | 44.6 s |
-| settle (18 us transient) | four load settings: the rows' default, 150, 50 and 500 pF | 155.1 s |
-| range (RANGE steps after a supply ramp) | one | 32.7 s |
-| psrr (.ac on the supply) | two: each range | 13.1 s |
-| zout (.ac into VOUT) | one | 7.9 s |
-| loadstep (45 us transient) | one | 76.8 s |
-| replica (30 us transient with a kick) | two: each range | 113.3 s |
-| screen (21 us transient with d_cosim) | one | 150.3 s |
-| comp_offset (eleven strobes of a trip search) | two mismatch samples at each of two levels (`--samples 2`) | 94.8 s |
-| comp_resolve (four strobes and a TEST pulse) | two input levels | 76.8 s |
-| tgate_ron | one | 1.2 s |
-| strobe_edge | one | 12.3 s |
-| model (.ac and 18 us transient, fit, two Icarus runs) | one | 41.9 s |
-| seq_reset (Icarus) | one | 0.8 s |
-| seq_bench (Icarus, sequencer and model) | one | 1.8 s |
+| loop (.ac, extracted core) | 29: the 150 pF, 50 pF, high-range and fast-and-hot rows at three levels, and two held loads | 117.0 s |
+| noise (.noise) | two: each range | 6.2 s |
+| offset (.op) | two mismatch samples (`--samples 2`), the fewest that signoff takes | 5.9 s |
+| iq (20 us transient) | two: each range | 26.0 s |
+| startup (30 us transient) | two: each range | 40.2 s |
+| settle (18 us transient) | four load settings: the rows' default, 150, 50 and 500 pF | 123.7 s |
+| range (RANGE steps after a supply ramp) | one | 23.7 s |
+| psrr (.ac on the supply) | two: each range | 9.6 s |
+| zout (.ac into VOUT) | one | 5.2 s |
+| loadstep (45 us transient) | one | 69.9 s |
+| replica (30 us transient with a kick) | two: each range | 95.5 s |
+| screen (21 us transient with d_cosim) | one | 118.0 s |
+| comp_offset (eleven strobes of a trip search) | two mismatch samples at each of two levels (`--samples 2`) | 81.2 s |
+| comp_resolve (four strobes and a TEST pulse) | two input levels | 62.0 s |
+| tgate_ron | one | 1.0 s |
+| strobe_edge | one | 10.5 s |
+| model (.ac and 18 us transient, fit, two Icarus runs) | one | 36.6 s |
+| seq_reset (Icarus) | one | 0.7 s |
+| seq_bench (Icarus, sequencer and model) | one | 1.6 s |
 | seq_flow (OpenSTA on the routed sequencer) | one | 1.2 s |
-| core_loop (.ac, extracted core) | two loads | 10.1 s |
-| kit_rules (GDS) | one | 3.9 s |
+| core_loop (.ac, extracted core) | two loads | 9.3 s |
+| kit_rules (GDS) | one | 2.6 s |
