@@ -18,8 +18,10 @@ ctester vref_in 0 2p
 * tester levels and idle screen inputs
 .include benches/tester.inc
 
-* RANGE rises at 15 us and falls at 25 us
-vrange range_src 0 pwl(0 0 15u 0 15.005u {vdd} 25u {vdd} 25.005u 0)
+* RANGE rises at 80 us and falls at 90 us
+* Cm2's held plate creeps for tens of us after the ramp, and the closing
+* switch puts its settled offset from v1 on v1, so an earlier edge reads low.
+vrange range_src 0 pwl(0 0 80u 0 80.005u {vdd} 90u {vdd} 90.005u 0)
 rrange range_src range 50
 
 xdut vdd 0 iref vref_in vtest test range vth vout strobe decision tidbuf
@@ -27,7 +29,7 @@ cline vout 0 {cload}
 
 .control
 save v(range) v(vout)
-tran 5n 35u
+tran 5n 100u
 wrdata range.txt v(range) v(vout)
 .endc
 .end
