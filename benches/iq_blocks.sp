@@ -26,7 +26,7 @@ rtester src vref_in 1k
 ctester vref_in 0 2p
 .include benches/tester.inc
 
-* load range, a static pin
+* load range, held for the run
 vrange range_src 0 {range * vdd}
 rrange range_src range 50
 

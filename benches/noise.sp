@@ -16,7 +16,7 @@ ctester vref_in 0 2p
 xbias vdd 0 iref vbn vbnc vbp vbpc tidbuf_bias
 xtgate vdd 0 vref_in vtest 0 vinp tidbuf_tgate
 vtest vtest 0 0.35
-* load range, a static pin
+* load range, held for the run
 vrange range_src 0 {range * vdd}
 rrange range_src range 50
 

@@ -16,7 +16,7 @@ ctester vref_in 0 2p
 * tester levels and idle screen inputs
 .include benches/tester.inc
 
-* load range, a static pin
+* load range, held for the run
 vrange range_src 0 {range * vdd}
 rrange range_src range 50
 

@@ -47,7 +47,7 @@ rrst rst_src rst_n 50
 crst rst_n 0 0.1p
 
 * whole circuit
-* load range, a static pin
+* load range, held for the run
 vrange range_src 0 {range * vdd}
 rrange range_src range 50
 
