@@ -34,7 +34,7 @@ Results
 
 The tables hold the worst figure of each row at each corner. They were
 typed out by tools/crossings_table.py from the values of `make crossings`
-on sources 98a2afcf3624, 2026-12-25, where the core ran as its extraction
+on sources 120946d763fc, 2026-12-25, where the core ran as its extraction
 (every run printed core_extracted = 1) and the bias, gates, strobe buffer
 and comparator as schematics. The signoff sim of the blocks ended with
 rows missed, and `make crossings` then ran its screen and table steps and
@@ -42,17 +42,21 @@ failed, as it should.
 
 Every figure meets its limit except three. The rising 200 mV step still
 overshoots at 125 C with ff transistors and bcs capacitors: 13.0% into
-150 pF at 1.08 V with wcs resistors, 10.5% with bcs resistors, 7.8 and
-10.4% at 1.32 V, and 10.0% into 500 pF with RANGE high, against 5% (14.5%
-and 10.4% before the class-AB stage). The phase margin with a held 100 uA
-sourced load falls to 35.5 to 40.3 deg at ff, 125 C, 1.32 V, against
-50 deg; it holds at every other crossing (54.5 deg at worst). The stretch
-gain of 95 dB at 0.25 V is missed at eight fast and hot crossings (94.8 dB
-at worst), while the gain row of 85 dB holds. The two misses stand on the
-pending list as crossings_overshoot and crossings_pm_load, and the design
-failures document records the attempts made on the overshoot.
+150 pF at 1.08 V with wcs resistors, 10.5% with bcs resistors, 7.8 and 10.4% at
+1.32 V, and 10.0% into 500 pF with RANGE high, against 5% (14.5% and 10.4%
+before the class-AB stage). A held 100 uA sourced load fails with ff
+transistors at 125 C. At 1.08 V it is not held and VOUT falls out of
+regulation (loop gain -30.4 to -27.4 dB), and at 1.32 V the gain falls below
+85 dB (59.6 to 60.1 dB) as well as the phase margin (35.5 to 40.3 deg,
+against 50 deg). Away from ff at 125 C the phase margin with the held load
+is at least 54.5 deg; the tables below leave the held-load runs out. The
+stretch gain of 95 dB at 0.25 V is missed at eight fast and hot crossings
+(94.8 dB at worst), while the gain row of 85 dB holds without a held load.
+The two misses stand on the pending list as crossings_overshoot and
+crossings_pm_load, and the design failures document records the attempts
+made on the overshoot.
 
-.. list-table:: make crossings on sources 98a2afcf3624, 2026-12-25
+.. list-table:: make crossings on sources 120946d763fc, 2026-12-25
    :header-rows: 1
 
    * - Corner
@@ -384,7 +388,7 @@ High load range
 
 Every figure below ran with RANGE high.
 
-.. list-table:: make crossings on sources 98a2afcf3624, 2026-12-25
+.. list-table:: make crossings on sources 120946d763fc, 2026-12-25
    :header-rows: 1
 
    * - Corner

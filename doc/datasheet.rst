@@ -88,7 +88,7 @@ Supply VDD             1.08 to 1.32 V
 Temperature            -40 to 125 C
 Reference VREF_IN      0.15 to 0.35 V
 Load on VOUT           50 to 150 pF (RANGE low), 150 to 500 pF (RANGE high)
-Held load current      at most 100 uA, sourced or sunk
+Held load current      at most 100 uA sunk, and at most 100 uA sourced except with ff transistors at 125 C, where a sourced 100 uA fails.
 Bias current IREF      5 uA, from the chip
 Screen clock CLK       10 MHz
 =====================  ======================================
@@ -121,19 +121,25 @@ The figures come from run [E], which is not part of the sign-off: ``signoff
 sim signoff/tidbuf.toml loop --corner tt,ss_hot,ss_cold,ff_cold --at range=0
 --at cload=500p`` and the same with ``--at range=1 --at cload=50p``, and
 both again on signoff/crossings/crossings.toml at its eighteen crossings, on
-sources 98a2afcf3624, 2026-12-25 (extracted core, 0.15, 0.25 and 0.35 V).
+sources 120946d763fc, 2026-12-25 (extracted core, 0.15, 0.25 and 0.35 V).
 At tt the phase margin with RANGE low on 500 pF is 39.5 deg, so a 500 pF
 line must never run with RANGE low.
 
-RANGE may change while the buffer runs, with the output settled. In the low
-range the free plate of Cm2 is held at V1REP, the output of a small replica
-loop in the range cell that sits 0.1 to 11.0 mV above v1, and Ca2 follows
-RAC through a 220 kOhm bar, so VOUT moves by at most 4.06 mV at either edge
-(ss_hot, run [A]). The replica is kicked through its hold by its own bench, and it
-settles within the rows replica_settle and replica_overshoot in both ranges.
-With RANGE high the unity-gain frequency is lower than the specification's
-1.5 MHz, which holds for the low range. The high range's figures, each with
-RANGE high, are in their own table below.
+RANGE may change while the buffer runs, but a rising RANGE moves VOUT by
+more than the project's 5 mV at the slow and cold corners, so the row
+range_glitch is pending. In the low range the free plate of Cm2 is held at
+V1REP, the output of a small replica loop in the range cell that sits 0.1 to
+11.0 mV above v1, and Ca2 follows RAC through a 220 kOhm bar. When RANGE
+rises, the switch puts V1REP's offset on v1. With the output settled at
+0.25 V into 150 pF, VOUT moves by 6.96 mV at ss_cold (run [A]), and by
+10.2 mV at ss, -40 C, 1.32 V with wcs passives (run [H], ``signoff sim
+signoff/crossings/crossings.toml range --corner ss_cold_1v32_rwcw`` on
+sources 120946d763fc, outside the sign-off). A falling RANGE moves it by
+less than 1 mV. The replica is kicked through its hold by its own bench, and
+it settles within the rows replica_settle and replica_overshoot in both
+ranges. With RANGE high the unity-gain frequency is lower than the
+specification's 1.5 MHz, which holds for the low range. The high range's
+figures, each with RANGE high, are in their own table below.
 
 Tester procedure
 ----------------
@@ -173,7 +179,7 @@ IREF excluded), against the specification's 240 uA and the project's
 budget of 120 uA. The table splits it by block, from one transient at tt
 with each block on a supply source of its own (``signoff sim
 signoff/tidbuf.toml iq_blocks --corner tt --schematic`` on sources
-98a2afcf3624, run [G], schematic core). Of stage three's current, M30
+120946d763fc, run [G], schematic core). Of stage three's current, M30
 takes about 21 uA, the slew pull-up MP31 5.5 uA, MPU 3.8 uA, the follower of
 v2 3.1 uA, the translinear loop 3.1 uA and the bias diodes 1 uA (an operating
 point of the schematic at tt, run by hand on a copy of the iq deck).
@@ -224,14 +230,19 @@ constant, so M3 keeps conducting and the loop keeps its gain, with MPU's
 gm carrying the output stage. A held load was run at 200 and 300 uA each way, 150 pF, at the four
 corners (run [F], ``signoff sim signoff/tidbuf.toml loop --corner
 tt,ss_hot,ss_cold,ff_cold --at cload=150p --at iload=200u,300u,-200u,-300u``
-on sources 98a2afcf3624, extracted core). The buffer sinks 300 uA at every corner
+on sources 120946d763fc, extracted core). The buffer sinks 300 uA at every corner
 with at least 86.7 dB of gain and 71 deg of phase margin. It sources 300 uA
 at tt, ss_cold and ff_cold (at least 87.6 dB and 55.6 deg), but at ss_hot
 (1.08 V, 125 C) a sourced 200 uA already leaves the pull-up short of
-current and the gain falls to between 64 and -6 dB. The largest held load
-is therefore 300 uA sunk and between 100 and 200 uA sourced, and the
-operating conditions allow 100 uA each way. The row pm_load holds the phase
-margin with 100 uA at tt and ss_hot.
+current and the gain falls to between 64 and -6 dB. With ff transistors at
+125 C the pull-up reaches the end of its range sooner: with 100 uA sourced
+the loop gain is -30.4 to -27.4 dB at 1.08 V and 59.6 to 60.1 dB at 1.32 V
+(``make crossings``, see doc/crossings.rst). The largest held load is
+therefore 300 uA sunk, and sourced between 100 and 200 uA at ss_hot, and
+less than 100 uA at ff, 125 C, 1.08 V, where VOUT falls out of regulation.
+The operating conditions allow 100 uA sunk, and 100 uA sourced except with
+ff transistors at 125 C. The row pm_load holds the phase margin with 100 uA
+at tt and ss_hot.
 
 The table gives the response to a 100 uA load
 step on a 150 pF line at 0.25 V, sourced for 10 us and then sunk for 10 us,
@@ -254,15 +265,18 @@ figures only when the command reads the simulated netlist, and the project's
 script for LU.b and the wide-line spaces measures the GDS. ``make test``
 holds both on the built GDS instead (``make check-kit-rules``). The screen
 of the high range, whose early strobe must reject a part with Cm2's switch
-stuck open, is not built yet, so the screen is specified with RANGE low.
-At 125 C, outside the four corners of the sign-off, the rising 200 mV step
+stuck open, is not built yet, so the screen is specified with RANGE low. At
+125 C, outside the four corners of the sign-off, the rising 200 mV step
 overshoots by up to 13.0% into 150 pF and 10.0% into 500 pF with RANGE high
-(ff, bcs capacitors, ``make crossings``), against the project's 5%, and the
-phase margin with a held 100 uA sourced load falls to 35.5 deg at ff,
-1.32 V. Both misses are pending. The schematic offset of run [B] is spoiled
-by one of its 30 mismatch samples, whose operating point diverged (vbn at
-about 1e13 V, VOUT at 0 V); the other 29 lie within 1.9 mV, and the
-extracted run [A] gives 1.85 mV at 3 sigma.
+(ff, bcs capacitors, ``make crossings``), against the project's 5%. With ff
+transistors at 125 C a held 100 uA sourced load fails as well: at 1.08 V it
+is not held and VOUT falls out of regulation, and at 1.32 V the gain falls
+below 85 dB as well as the phase margin (35.5 deg). Both misses are pending.
+Within the four corners, the move of VOUT when RANGE rises at ss_cold is
+pending (see Load range). The schematic offset of run [B] is spoiled by one
+of its 30 mismatch samples, whose operating point diverged (vbn at about
+1e13 V, VOUT at 0 V); the other 29 lie within 1.9 mV, and the extracted run
+[A] gives 1.85 mV at 3 sigma.
 
 Curves
 ------

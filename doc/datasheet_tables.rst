@@ -6,10 +6,10 @@ Runs
 =====  =============================================================================================================================================
 Label  Run                                                                                                                                          
 =====  =============================================================================================================================================
-[A]    signoff run signoff/tidbuf.toml on sources 98a2afcf3624, 2026-12-25                                                                          
-[B]    signoff sim signoff/tidbuf.toml loop noise settle startup offset iq range psrr replica screen --schematic on sources 98a2afcf3624, 2026-12-25
-[C]    signoff run signoff/tidbuf_core.toml on sources 98a2afcf3624, 2026-12-25                                                                     
-[D]    signoff sim signoff/tidbuf.toml psrr zout loadstep --corner tt,ss_hot,ss_cold,ff_cold on sources 98a2afcf3624, 2026-12-25                    
+[A]    signoff run signoff/tidbuf.toml on sources 120946d763fc, 2026-12-25                                                                          
+[B]    signoff sim signoff/tidbuf.toml loop noise settle startup offset iq range psrr replica screen --schematic on sources 120946d763fc, 2026-12-25
+[C]    signoff run signoff/tidbuf_core.toml on sources 120946d763fc, 2026-12-25                                                                     
+[D]    signoff sim signoff/tidbuf.toml psrr zout loadstep --corner tt,ss_hot,ss_cold,ff_cold on sources 120946d763fc, 2026-12-25                    
 =====  =============================================================================================================================================
 
 Amplifier
@@ -67,8 +67,8 @@ Start-up after the supply, 500 pF       at most 10 us     2.49 (ss_cold cload=50
 Supply current, IREF excluded           at most 240 uA    114 (tt cload=500p range=1) [B]                  114 (tt cload=500p range=1) [A]                
 Supply current, project's budget        at most 120 uA    114 (tt cload=500p range=1) [B]                  114 (tt cload=500p range=1) [A]                
 Largest gain from VDD to VOUT, 500 pF   at most 0 dB      -25.4 (ss_hot cload=500p range=1) [B]            -25.0 (ss_hot cload=500p range=1) [A]          
-Move of VOUT when RANGE changes         at most 5 mV      3.93 (ss_hot) [B]                                4.06 (ss_hot) [A]                              
-Back within 1 mV after RANGE changes    at most 4 us      0.428 (ss_hot) [B]                               0.429 (ss_hot) [A]                             
+Move of VOUT when RANGE changes         at most 5 mV      6.67 (ss_cold) [B], pending                      6.96 (ss_cold) [A], pending                    
+Back within 1 mV after RANGE changes    at most 4 us      0.433 (ss_hot) [B]                               0.434 (ss_hot) [A]                             
 ======================================  ================  ===============================================  ===============================================
 
 Screen

@@ -9,7 +9,7 @@ specification added cases S1 and S2. Each case below was then run on the
 circuit where its part exists, and the table says which bench or row covers
 it now. The failing cases describe the circuit of their time. The figures
 of the fixes and of the covering runs come from run [A] of the datasheet,
-`signoff run signoff/tidbuf.toml` on sources 98a2afcf3624, 2026-12-25 (core
+`signoff run signoff/tidbuf.toml` on sources 120946d763fc, 2026-12-25 (core
 extracted), and from `make crossings` on the same sources, unless a row
 says otherwise.
 
@@ -476,6 +476,13 @@ unless a row names another run.
        STROBE, PASS and DONE unknown in the sequencer's RTL.
      - The clears are combined in always_comb, which runs at time zero.
      - seq_reset, power-up case (0 unknown outputs).
+   * - D14
+     - minor
+     - The datasheet allowed 100 uA sourced at ff, 125 C, where VOUT falls
+       out of regulation, and the range bench raised RANGE before Cm2's
+       hold settled.
+     - Both stated as run; RANGE rises at 80 us.
+     - range_glitch, pending at 6.96 mV.
 
 Review of the plan for the output stage and supply rejection
 ------------------------------------------------------------

@@ -460,6 +460,16 @@ Rising overshoot at the fast and hot crossings, class AB
    500 and 700 Ohm); and RS31 in rhigh, which is higher at cold, as built
    (5.8 to 9.0% on the schematic). The miss stays on the pending list.
 
+Range glitch at the slow and cold corners
+   With Cm2's held plate settled, a rising RANGE moves VOUT by 6.96 mV at
+   ss_cold and 10.2 mV at ss, -40 C, 1.32 V (runs [A] and [H] of the
+   datasheet), against the project's 5 mV. V1REP sits up to 11 mV above v1
+   there, and the switch that joins Cm2 puts that offset on v1. The range
+   bench had raised RANGE 14 us after the supply ramp, before the plate
+   settled, so the 3.7 and 3.9 mV of the two range entries above read low;
+   it now raises RANGE at 80 us. The circuit is not changed, and the row is
+   pending.
+
 Sequencer outputs unknown after a reset at power-up
    With TEST low from time zero, the combined clear of RST_N and TEST was 0
    from the start and never fell, so the release flip-flops saw no event.

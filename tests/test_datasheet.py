@@ -60,6 +60,17 @@ def test_values_garbled(tmp_path):
         datasheet.read_values(tmp_path)
 
 
+# A missed row on the pending list keeps its figure and says pending
+def test_pending_row_with_a_figure():
+    specs = {"glitch": {"max": 5}, "recover": {"max": 4}}
+    runs = {"extracted": {"label": "A", "values": {"glitch": [(6.96, "ss_cold"), (4.0, "ss_hot")],
+                                                   "recover": [(0.43, "ss_hot")]}}}
+    pending = {"glitch": "missed"}
+    assert datasheet.cell(specs, runs, pending, "extracted", ["glitch"]) == "6.96 (ss_cold) [A], pending"
+    assert datasheet.cell(specs, runs, pending, "extracted", ["recover"]) == "0.430 (ss_hot) [A]"
+    assert datasheet.cell(specs, runs, pending, "extracted", ["missing"]) == "not run"
+
+
 def test_every_row_is_listed():
     specs = datasheet.read_specs()
     listed = set(datasheet.STRETCH.values())

@@ -221,7 +221,8 @@ def cell(specs, runs, pending, view, rows):
             continue
         value, where = worst(specs[row], values)
         where = where.replace(", 3sigma of 30 samples", "")
-        texts.append(f"{number(value)} ({where}) [{runs[view]['label']}]")
+        mark = ", pending" if row in pending else ""
+        texts.append(f"{number(value)} ({where}) [{runs[view]['label']}]{mark}")
     return "; ".join(texts)
 
 

@@ -68,9 +68,10 @@ This table is a summary. doc/datasheet.rst lists every row with its model,
 schematic and extracted figures, each naming its run, and its curves.
 
 The figures come from `signoff run signoff/tidbuf.toml` on sources
-98a2afcf3624, 2026-12-25 (run [A] of the datasheet), whose 68 rows and 9
-planted faults all passed, ending SIGNOFF PASS, and from `signoff run
-signoff/tidbuf_core.toml` on sources 98a2afcf3624, 2026-12-25 (run [C]),
+120946d763fc, 2026-12-25 (run [A] of the datasheet), where 67 of its 68
+rows and all 9 planted faults passed and the one row missed, range_glitch,
+is on the pending list, ending SIGNOFF OPEN, and from `signoff run
+signoff/tidbuf_core.toml` on sources 120946d763fc, 2026-12-25 (run [C]),
 which ended SIGNOFF OPEN with only its two pending rows open. The sources
 stamp is the digest of cells/, spice/, layout/, benches/, rtl/ and signoff/
 that `python3 tools/source_digest.py` prints, and `make test` fails when it
@@ -114,7 +115,7 @@ where the row asks for them.
 | High range, noise (project row) | at most 25 uVrms | 20.5 uVrms | ss_hot | extracted |
 | High range, supply current (project row) | at most 240 uA | 114.4 uA | tt | extracted |
 | High range, largest gain from VDD to VOUT with 500 pF (project row) | at most 0 dB (stretch -10 dB) | -25.0 dB | ss_hot | extracted |
-| Move of VOUT when RANGE changes (project row) | at most 5 mV | 4.06 mV | ss_hot | extracted |
+| Move of VOUT when RANGE changes (project row) | at most 5 mV | 6.96 mV, pending | ss_cold, rising | extracted |
 | Back within 1 mV after RANGE changes (project row) | at most 4 us | 0.43 us | ss_hot | extracted |
 | Screen, PASS 10 mV below and not 10 mV above | 1 | 1 | every corner | extracted, sequencer co-simulated |
 | Screen margin, VOUT less VTH at the strobe (project row) | at least 8 mV | 10.02 mV | ss_cold | extracted, sequencer co-simulated |
@@ -171,9 +172,11 @@ this one measures the GDS. They stay on the pending list with a reason that
 starts with "tool:", and `make check-kit-rules` holds them in `make test`.
 
 What is not built yet or not met stands in signoff/pending, which CI
-prints: the screen of the high load range, and the rising overshoot at
-125 C that `make crossings` finds outside CI (worst 14.5% into 150 pF at
-ff, 1.32 V with bcs passives, against 5%; see doc/crossings.rst).
+prints: the screen of the high load range; the move of VOUT when RANGE
+rises at the slow and cold corners (see Load range); and, from `make
+crossings` outside CI, the rising overshoot at ff, 125 C (worst 13.0% into
+150 pF at 1.08 V, against 5%) and the held 100 uA sourced load at ff,
+125 C (see doc/crossings.rst).
 
 ## Ports
 
@@ -188,7 +191,7 @@ takes CLK, RST_N, TEST and DECISION and gives STROBE, PASS and DONE.
 | VREF_IN | input | 0.15 to 0.35 V | divided reference, held at 0.15 V by the tester during the screen |
 | VOUT | output | 0.15 to 0.35 V | buffered reference into the 150 pF line |
 | TEST | input | 0 or VDD | high selects VTEST and starts the screen, low holds the comparator at FAIL |
-| RANGE | input | 0 or VDD | load range, low for 50 to 150 pF, high for 150 to 500 pF; static, and valid when the supply comes up |
+| RANGE | input | 0 or VDD | load range, low for 50 to 150 pF, high for 150 to 500 pF; valid when the supply comes up, and may change in use (see Load range) |
 | VTEST | input | 0.35 V | tester's high level |
 | VTH | input | settled VOUT minus 10 mV | comparator threshold, 40 pF on chip |
 | STROBE | input | 0 or VDD | strobe from tidbuf_seq |
@@ -213,20 +216,25 @@ at worst) but slower than it needs to be (0.53 MHz at ss_hot). These figures
 come from the runs of the datasheet's load range section, outside the
 sign-off.
 
-RANGE may be changed while the buffer runs. With the output settled at
-0.25 V into 150 pF, a change in either direction moves VOUT by at most
-4.06 mV (ss_hot, run [A]). In the low range the free plate of Cm2 is held at V1REP
-through a 110 kOhm rhigh bar (XRH1). V1REP comes from a small loop in the
-range cell, a tenth-scale copy of stage two (MR21 to MR24) whose own
-output VZ is held near v2 by MRZ at M3's current density, so that every
-copy sees the drain voltage of its original. CZ (1.35 pF) sets the loop's
-dominant pole, and the diode MRD gives V1REP a low impedance. V1REP sits
-0.1 to 11.0 mV above v1 at the operating point (the extracted core at the
-four corners, run by hand from the settle decks of run [A]), and the bar
-keeps Cm2 out of the loop. The replica stays powered in both ranges, because Cm2 joins V1REP
-as soon as RANGE falls. Ca2 follows RAC through a 220 kOhm bar (XRT) in the
-low range, so it joins at the level of RAC itself. Nothing of the range
-switch loads VREF_IN.
+RANGE may be changed while the buffer runs, but a rising RANGE moves VOUT
+by more than the project's 5 mV at the slow and cold corners. With the
+output settled at 0.25 V into 150 pF, RANGE rising moves VOUT by 6.96 mV at
+ss_cold (run [A]), and by more at -40 C and 1.32 V; a falling RANGE moves
+it by less than 1 mV. The row range_glitch is pending.
+
+In the low range the free plate of Cm2 is held at V1REP through a 110 kOhm
+rhigh bar (XRH1). V1REP comes from a small loop in the range cell, a
+tenth-scale copy of stage two (MR21 to MR24) whose own output VZ is held
+near v2 by MRZ at M3's current density, so that every copy sees the drain
+voltage of its original. CZ (1.35 pF) sets the loop's dominant pole, and
+the diode MRD gives V1REP a low impedance. V1REP sits 0.1 to 11.0 mV above
+v1 at the operating point (the extracted core at the four corners, run by
+hand from the settle decks of run [A]), and the bar keeps Cm2 out of the
+loop. When RANGE rises, the switch puts that offset on v1, so VOUT moves
+most where the offset is largest. The replica stays powered in both
+ranges, because Cm2 joins V1REP as soon as RANGE falls. Ca2 follows RAC
+through a 220 kOhm bar (XRT) in the low range, so it joins at the level of
+RAC itself. Nothing of the range switch loads VREF_IN.
 
 ## Drawn core
 
@@ -363,7 +371,7 @@ runs `make test`.
 
 ## CI time
 
-Measured on this 8-core machine on 2026-12-25, on sources 98a2afcf3624.
+Measured on this 8-core machine on 2026-12-25, on sources 120946d763fc.
 `signoff run signoff/tidbuf.toml -j 5` ran while `make crossings` used three
 more cores. The flow's time is from `make flow` into an empty build/flow,
 and the build's from `make netlists layout cosim` in a fresh clone. Each
@@ -377,33 +385,33 @@ ran alone on the idle machine.
 | Step | Wall time |
 |---|---|
 | `make netlists layout cosim` (netlists, the drawn core and the co-simulation build) | 3 s |
-| `make flow` from an empty build/flow, part of `make all` | 1 min 7 s |
-| `signoff run signoff/tidbuf.toml`, its 68 rows | 17 min 52 s |
-| the same run's nine planted faults | 11 min 6 s |
-| `signoff run signoff/tidbuf_core.toml`, with DRC, LVS, extraction and its fault | 27 s |
-| `make test` | 51 s |
+| `make flow` from an empty build/flow, part of `make all` | 59 s |
+| `signoff run signoff/tidbuf.toml`, its 68 rows | 16 min 35 s |
+| the same run's nine planted faults | 10 min 56 s |
+| `signoff run signoff/tidbuf_core.toml`, with DRC, LVS, extraction and its fault | 23 s |
+| `make test` | 1 min 10 s |
 
 | Bench, at tt | Runs | Wall time |
 |---|---|---|
-| loop (.ac, extracted core) | 29: the 150 pF, 50 pF, high-range and fast-and-hot rows at three levels, and two held loads | 117.0 s |
-| noise (.noise) | two: each range | 6.2 s |
-| offset (.op) | two mismatch samples (`--samples 2`), the fewest that signoff takes | 5.9 s |
-| iq (20 us transient) | two: each range | 26.0 s |
-| startup (30 us transient) | two: each range | 40.2 s |
-| settle (18 us transient) | four load settings: the rows' default, 150, 50 and 500 pF | 123.7 s |
-| range (RANGE steps after a supply ramp) | one | 23.7 s |
-| psrr (.ac on the supply) | two: each range | 9.6 s |
-| zout (.ac into VOUT) | one | 5.2 s |
-| loadstep (45 us transient) | one | 69.9 s |
-| replica (30 us transient with a kick) | two: each range | 95.5 s |
-| screen (21 us transient with d_cosim) | one | 118.0 s |
-| comp_offset (eleven strobes of a trip search) | two mismatch samples at each of two levels (`--samples 2`) | 81.2 s |
-| comp_resolve (four strobes and a TEST pulse) | two input levels | 62.0 s |
-| tgate_ron | one | 1.0 s |
-| strobe_edge | one | 10.5 s |
-| model (.ac and 18 us transient, fit, two Icarus runs) | one | 36.6 s |
-| seq_reset (Icarus) | one | 0.7 s |
-| seq_bench (Icarus, sequencer and model) | one | 1.6 s |
-| seq_flow (OpenSTA on the routed sequencer) | one | 1.2 s |
-| core_loop (.ac, extracted core) | two loads | 9.3 s |
-| kit_rules (GDS) | one | 2.6 s |
+| loop (.ac, extracted core) | 29: the 150 pF, 50 pF, high-range and fast-and-hot rows at three levels, and two held loads | 113.0 s |
+| noise (.noise) | two: each range | 7.9 s |
+| offset (.op) | two mismatch samples (`--samples 2`), the fewest that signoff takes | 7.0 s |
+| iq (20 us transient) | two: each range | 30.9 s |
+| startup (30 us transient) | two: each range | 45.2 s |
+| settle (18 us transient) | four load settings: the rows' default, 150, 50 and 500 pF | 122.8 s |
+| range (100 us transient, RANGE steps once the hold has settled) | one | 77.8 s |
+| psrr (.ac on the supply) | two: each range | 12.7 s |
+| zout (.ac into VOUT) | one | 7.0 s |
+| loadstep (45 us transient) | one | 79.9 s |
+| replica (30 us transient with a kick) | two: each range | 117.5 s |
+| screen (21 us transient with d_cosim) | one | 119.3 s |
+| comp_offset (eleven strobes of a trip search) | two mismatch samples at each of two levels (`--samples 2`) | 93.1 s |
+| comp_resolve (four strobes and a TEST pulse) | two input levels | 67.3 s |
+| tgate_ron | one | 1.2 s |
+| strobe_edge | one | 11.9 s |
+| model (.ac and 18 us transient, fit, two Icarus runs) | one | 39.6 s |
+| seq_reset (Icarus) | one | 1.1 s |
+| seq_bench (Icarus, sequencer and model) | one | 2.1 s |
+| seq_flow (OpenSTA on the routed sequencer) | one | 1.5 s |
+| core_loop (.ac, extracted core) | two loads | 12.4 s |
+| kit_rules (GDS) | one | 3.6 s |
