@@ -358,8 +358,9 @@ unless a row says otherwise.
        hand from the settle decks of run [A]). No replica of v2 is needed. The Cm2 switch has equal
        PMOS and NMOS widths (8 um each), so its gate feedthrough cancels at
        the new level of v1. The range bench starts from a supply ramp.
-     - range_glitch and range_recover at every corner, both edges (worst
-       4.06 mV, ss_hot, and back within 1 mV in 0.43 us).
+     - range_glitch and range_recover at every corner, both edges, with
+       the hold settled: back within 1 mV in 0.43 us, but a rising RANGE
+       moves VOUT by 6.96 mV at ss_cold, and range_glitch is pending.
    * - H5
      - minor
      - On a 500 pF line the low range has 18 to 48 deg of phase margin, so
@@ -575,11 +576,12 @@ output stage.
        unpowered V1REP when RANGE falls.
      - The replica stays powered in both ranges. It is scaled to a tenth of
        stage two, and MRZ runs at M3's current density, so VZ sits near v2
-       and V1REP within a few mV of v1 (MRZ at 4 x 0.25 um, far below M3's
-       density, left V1REP 8 mV below v1 and a 7.3 mV glitch at ff_cold on
-       the schematic).
-     - range_glitch from high to low and back (4.06 mV), replica_settle
-       and replica_overshoot in both ranges, supply_budget_high.
+       and V1REP 0.1 to 11.0 mV above v1 (MRZ at 4 x 0.25 um, far below
+       M3's density, left V1REP 8 mV below v1 and a 7.3 mV glitch at
+       ff_cold on the schematic).
+     - range_glitch from high to low and back (pending at 6.96 mV),
+       replica_settle and replica_overshoot in both ranges,
+       supply_budget_high.
    * - K8
      - minor
      - A self-biased translinear control would need a start-up and a
