@@ -48,8 +48,11 @@ before the class-AB stage). A held 100 uA sourced load fails with ff
 transistors at 125 C. At 1.08 V it is not held and VOUT falls out of
 regulation (loop gain -30.4 to -27.4 dB), and at 1.32 V the gain falls below
 85 dB (59.6 to 60.1 dB) as well as the phase margin (35.5 to 40.3 deg,
-against 50 deg). Away from ff at 125 C the phase margin with the held load
-is at least 54.5 deg; the tables below leave the held-load runs out. The
+against 50 deg). At the other crossings that ran the phase margin with the
+held load is at least 54.5 deg, but none of them has tt transistors: with
+tt transistors at 125 C a sourced 100 uA fails the phase margin as well,
+and at 1.08 V the gain falls below 85 dB. The tables below leave the
+held-load runs out. The
 stretch gain of 95 dB at 0.25 V is missed at eight fast and hot crossings
 (94.8 dB at worst), while the gain row of 85 dB holds without a held load.
 The two misses stand on the pending list as crossings_overshoot and

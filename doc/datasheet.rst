@@ -88,7 +88,7 @@ Supply VDD             1.08 to 1.32 V
 Temperature            -40 to 125 C
 Reference VREF_IN      0.15 to 0.35 V
 Load on VOUT           50 to 150 pF (RANGE low), 150 to 500 pF (RANGE high)
-Held load current      at most 100 uA sunk, and at most 100 uA sourced except with ff transistors at 125 C, where a sourced 100 uA fails.
+Held load current      at most 100 uA sunk, and at most 100 uA sourced except at 125 C with tt or ff transistors, where a sourced 100 uA fails.
 Bias current IREF      5 uA, from the chip
 Screen clock CLK       10 MHz
 =====================  ======================================
@@ -237,12 +237,15 @@ at tt, ss_cold and ff_cold (at least 87.6 dB and 55.6 deg), but at ss_hot
 current and the gain falls to between 64 and -6 dB. With ff transistors at
 125 C the pull-up reaches the end of its range sooner: with 100 uA sourced
 the loop gain is -30.4 to -27.4 dB at 1.08 V and 59.6 to 60.1 dB at 1.32 V
-(``make crossings``, see doc/crossings.rst). The largest held load is
+(``make crossings``, see doc/crossings.rst). With tt transistors at 125 C
+a sourced 100 uA is held, but the phase margin falls below 50 deg, and at
+1.08 V the gain falls below 85 dB and the unity-gain frequency below
+1.5 MHz. The largest held load is
 therefore 300 uA sunk, and sourced between 100 and 200 uA at ss_hot, and
 less than 100 uA at ff, 125 C, 1.08 V, where VOUT falls out of regulation.
-The operating conditions allow 100 uA sunk, and 100 uA sourced except with
-ff transistors at 125 C. The row pm_load holds the phase margin with 100 uA
-at tt and ss_hot.
+The operating conditions allow 100 uA sunk, and 100 uA sourced except at
+125 C with tt or ff transistors, where a sourced 100 uA fails. The row
+pm_load holds the phase margin with 100 uA at tt (27 C) and ss_hot.
 
 The table gives the response to a 100 uA load
 step on a 150 pF line at 0.25 V, sourced for 10 us and then sunk for 10 us,
@@ -268,10 +271,13 @@ of the high range, whose early strobe must reject a part with Cm2's switch
 stuck open, is not built yet, so the screen is specified with RANGE low. At
 125 C, outside the four corners of the sign-off, the rising 200 mV step
 overshoots by up to 13.0% into 150 pF and 10.0% into 500 pF with RANGE high
-(ff, bcs capacitors, ``make crossings``), against the project's 5%. With ff
-transistors at 125 C a held 100 uA sourced load fails as well: at 1.08 V it
-is not held and VOUT falls out of regulation, and at 1.32 V the gain falls
-below 85 dB as well as the phase margin (35.5 deg). Both misses are pending.
+(ff, bcs capacitors, ``make crossings``), against the project's 5%. At
+125 C a held 100 uA sourced load fails as well, with tt or ff transistors.
+With ff transistors at 1.08 V it is not held and VOUT falls out of
+regulation, and at 1.32 V the gain falls below 85 dB as well as the phase
+margin (35.5 deg). With tt transistors it is held, but the phase margin
+falls below 50 deg, and at 1.08 V the gain below 85 dB. Both misses are
+pending.
 Within the four corners, the move of VOUT when RANGE rises at ss_cold is
 pending (see Load range). The schematic offset of run [B] is spoiled by one
 of its 30 mismatch samples, whose operating point diverged (vbn at about

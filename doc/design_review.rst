@@ -484,6 +484,13 @@ unless a row names another run.
        hold settled.
      - Both stated as run; RANGE rises at 80 us.
      - range_glitch, pending at 6.96 mV.
+   * - D15
+     - minor
+     - The documents named only ff transistors where a held 100 uA sourced
+       load fails at 125 C; tt transistors fail its phase margin too, a
+       corner neither CI nor make crossings runs.
+     - Stated for tt and ff.
+     - crossings_pm_load, pending.
 
 Review of the plan for the output stage and supply rejection
 ------------------------------------------------------------

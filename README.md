@@ -175,8 +175,8 @@ What is not built yet or not met stands in signoff/pending, which CI
 prints: the screen of the high load range; the move of VOUT when RANGE
 rises at the slow and cold corners (see Load range); and, from `make
 crossings` outside CI, the rising overshoot at ff, 125 C (worst 13.0% into
-150 pF at 1.08 V, against 5%) and the held 100 uA sourced load at ff,
-125 C (see doc/crossings.rst).
+150 pF at 1.08 V, against 5%) and the held 100 uA sourced load at 125 C,
+which fails with tt or ff transistors (see doc/crossings.rst).
 
 ## Ports
 
